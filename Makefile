@@ -1,0 +1,75 @@
+# ============================================================================
+# Makefile  builds csar netlists, controller views and checks
+# ============================================================================
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set)
+endif
+
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CELLS    := csar_bias csar_memory csar_dac_unit csar_comparator csar_power
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists logic test check convert clean
+all: netlists logic build/kit_cells.spice
+
+netlists: $(NETLISTS)
+
+# ----------------------------------------------------------------------------
+# xschem leaf cells
+# ----------------------------------------------------------------------------
+# xschem runs one at a time here, because several started together can exit
+# with no netlist.
+.NOTPARALLEL: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Kit cells for the benches
+# ----------------------------------------------------------------------------
+# The benches include this file, so no committed file names the kit's path.
+build/kit_cells.spice:
+	@mkdir -p build
+	echo ".include $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $@
+
+include mk/logic.mk
+
+# ----------------------------------------------------------------------------
+# Main job, tests and sign-off
+# ----------------------------------------------------------------------------
+convert: all
+	signoff sim signoff/csar.toml convert --corner tt
+	@grep '^frame ' build/signoff/csar.sim.convert/spec/convert/tt/run.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ runs whole; only SIGNOFF PASS or OPEN, the
+# last line, lets the check pass.
+check: all
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > $$log 2>&1; \
+	  cat $$log; \
+	  case "$$(tail -n 1 $$log)" in \
+	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    *) status=1 ;; \
+	  esac; \
+	done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

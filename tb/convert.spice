@@ -1,0 +1,10 @@
+* convert: whole csar converter at 100 kS/s, eight held input currents
+* ============================================================================
+* convert.spice  whole converter at 100 kS/s, codes
+* ============================================================================
+
+.param    period = 1u
+.csparam  period = 1u
+.include  tb/convert_common.inc
+
+.end

@@ -1,0 +1,138 @@
+* ============================================================================
+* convert_common.inc  body of the convert benches
+* ============================================================================
+* The converter starts from its operating point with EN high, so the bias
+* is settled at t = 0, and the controller is the bench build with a 16-clock
+* wake-up; a start from standby did not run (doc/design_notes.rst, 4.1). The
+* control section finds the first frame edge from SAMPLE, then
+* steps IIN at every later frame edge: through the eight-point set, then from
+* full scale to 10.9 nA and to 0. Each result is read at the DRDY pulse of
+* the next frame. The including deck sets the clock period.
+
+.include build/kit_cells.spice
+.include spice/csar_dac.spice
+.include spice/csar_sar_cosim.spice
+.include spice/csar_adc.spice
+.model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
+
+* ----------------------------------------------------------------------------
+* Supplies and sources
+* ----------------------------------------------------------------------------
+Vdda     vdda       0 {vdd}
+Vddd     vddd       0 {vddd}
+
+* IUNIT from a cascoded reference, IIN from the sensor
+Iunit    0          iunit 4n
+Cunit    iunit      0 1p
+Runit    iunit      0 1T
+Iin      0          iin dc 10.9n
+Cin      iin        0 1p
+Rin      iin        0 10G
+
+* Clock and enable, 2 ns edges through 1 kOhm
+Vclock   clock_src  0 PULSE(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
+Rclock   clock_src  clk 1k
+Venable  enable_src 0 {vddd}
+Renable  enable_src en 1k
+
+* ----------------------------------------------------------------------------
+* Converter and its loads
+* ----------------------------------------------------------------------------
+Xadc vdda vddd 0 iin iunit en clk dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy csar_adc
+Cdout7   dout7      0 20f
+Cdout6   dout6      0 20f
+Cdout5   dout5      0 20f
+Cdout4   dout4      0 20f
+Cdout3   dout3      0 20f
+Cdout2   dout2      0 20f
+Cdout1   dout1      0 20f
+Cdout0   dout0      0 20f
+Cdrdy    drdy       0 20f
+
+* ----------------------------------------------------------------------------
+* Run and readout
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) v(xadc.sample) v(vddd)
+let frame = 10 * period
+
+* inputs in nA, one a frame from frame 3; group 1 is the eight-point set,
+* group 2 the frames right after full scale
+compose inputs values 10.9 1013.3 147.3 858.2 289.7 712.9 433.1 571.4 1013.3 10.9 1013.3 0
+compose groups values 1 1 1 1 1 1 1 1 0 2 0 2
+let frames = length(inputs)
+let first  = 3
+
+* first frame edge: the first rise of SAMPLE after one clock
+let probe = 1.5 * frame
+stop when time > $&probe
+tran 20n 1 0 50n
+let half = 0.5 * v(vddd)[0]
+let clock_on = period
+meas tran edge0 when v(xadc.sample)=$&half rise=1 from=$&clock_on
+let stop_time = 0
+
+* IIN steps just after each frame edge
+let k = 0
+while k lt frames
+  delete all
+  let edge = edge0 + (first + k) * frame
+  stop when time > $&edge
+  resume
+  let value = inputs[k] * 1e-9
+  alter Iin dc = $&value
+  let k = k + 1
+end
+
+* run past the last result
+delete all
+let tstop = edge0 + (first + frames + 1) * frame + period
+stop when time > $&tstop
+resume
+
+* SAMPLE high just after each frame edge and low just before it
+let late = 0
+let k = 0
+while k lt frames + 1
+  let edge = edge0 + (first + k) * frame
+  let after = edge + 0.3 * period
+  let before = edge - 0.3 * period
+  meas tran sample_after  find v(xadc.sample) at=$&after
+  meas tran sample_before find v(xadc.sample) at=$&before
+  if sample_after lt half
+    let late = late + 1
+  end
+  if sample_before gt half
+    let late = late + 1
+  end
+  let k = k + 1
+end
+echo "frame_edges_missed = $&late"
+
+* results, read in cycle 0 of the next frame
+let k = 0
+while k lt frames
+  let at = edge0 + (first + k + 1) * frame + 0.5 * period
+  meas tran d7 find v(dout7) at=$&at
+  meas tran d6 find v(dout6) at=$&at
+  meas tran d5 find v(dout5) at=$&at
+  meas tran d4 find v(dout4) at=$&at
+  meas tran d3 find v(dout3) at=$&at
+  meas tran d2 find v(dout2) at=$&at
+  meas tran d1 find v(dout1) at=$&at
+  meas tran d0 find v(dout0) at=$&at
+  meas tran ready find v(drdy) at=$&at
+  let code = 128*(d7 gt half) + 64*(d6 gt half) + 32*(d5 gt half) + 16*(d4 gt half)
+  let code = code + 8*(d3 gt half) + 4*(d2 gt half) + 2*(d1 gt half) + (d0 gt half)
+  let flag = ready gt half
+  let iin_na = inputs[k]
+  if groups[k] eq 1
+    echo "frame group=eight iin_na=$&iin_na code=$&code drdy=$&flag"
+  end
+  if groups[k] eq 2
+    echo "frame group=step iin_na=$&iin_na code=$&code drdy=$&flag"
+  end
+  let k = k + 1
+end
+.endc

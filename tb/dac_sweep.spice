@@ -1,0 +1,129 @@
+csar dac_sweep  DC code sweep of csar_dac with csar_bias
+* ============================================================================
+* dac_sweep.spice  DAC current into COMP at all 256 codes
+* ============================================================================
+* A DC sweep of the code, each point starting from the last, writes
+* dac_sweep.txt (sweep step, code, COMP current in nA) for tools/linearity.py,
+* which prints dnl_lsb and inl_lsb.
+
+.include spice/csar_dac.spice
+
+* defaults for a run by hand; the corner's own come later and win
+.param vdd=1.2 vddd=1.2
+
+* At reltol=1e-4 the operating point at the fast corner never settles to the
+* default vntol of 1 uV. 10 uV is still below what reltol asks of any node
+* above 0.1 V.
+.option vntol=1e-5
+
+* ----------------------------------------------------------------------------
+* Supplies and held nodes
+* ----------------------------------------------------------------------------
+VDDA   vdda   0      {vdd}
+VDDD   vddd   0      {vddd}
+VCOMP  comp   0      0.5
+VDUMP  dump   0      0.5
+VSNODE snode  0      0.5
+
+* ----------------------------------------------------------------------------
+* Unit current: 4 nA with 1 pF and 1 TOhm
+* ----------------------------------------------------------------------------
+IUNIT  0      iunit  4n
+CUNIT  iunit  0      1p
+RUNIT  iunit  0      1T
+
+* ----------------------------------------------------------------------------
+* Enable and CONV through 1 kOhm into kit buffers
+* ----------------------------------------------------------------------------
+VEN    en_s   0      {vddd}
+REN    en_s   en_a   1k
+XEN    en     en_a   vddd   0   sg13g2_buf_1
+VCONV  conv_s 0      {vddd}
+RCONV  conv_s conv_a 1k
+XCONV  conv   conv_a vddd   0   sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
+* The sweep steps through the codes in Gray order, so that each step moves
+* one switch pair: a step that moves several stops Newton and falls back to
+* gmin stepping, several times slower. B and BN come through 1 kOhm without
+* kit buffers: a buffer that flips in one DC step stops Newton at nearly
+* every step once mismatch is on, and at DC a buffer is only a 0 or VDDD
+* level behind about 1 kOhm. CODE is the code as a voltage.
+.func graybit(s, w) = floor(s / w + 1e-3) + floor(s / (2 * w) + 1e-3)
++                     - 2 * floor((floor(s / w + 1e-3) + floor(s / (2 * w) + 1e-3)) / 2 + 1e-3)
+
+VSTEP  step   0      0
+BB7    b7_s   0      V = {vddd} * graybit(V(step), 128)
+RB7    b7_s   b7     1k
+BB6    b6_s   0      V = {vddd} * graybit(V(step), 64)
+RB6    b6_s   b6     1k
+BB5    b5_s   0      V = {vddd} * graybit(V(step), 32)
+RB5    b5_s   b5     1k
+BB4    b4_s   0      V = {vddd} * graybit(V(step), 16)
+RB4    b4_s   b4     1k
+BB3    b3_s   0      V = {vddd} * graybit(V(step), 8)
+RB3    b3_s   b3     1k
+BB2    b2_s   0      V = {vddd} * graybit(V(step), 4)
+RB2    b2_s   b2     1k
+BB1    b1_s   0      V = {vddd} * graybit(V(step), 2)
+RB1    b1_s   b1     1k
+BB0    b0_s   0      V = {vddd} * graybit(V(step), 1)
+RB0    b0_s   b0     1k
+BBN7   bn7_s  0      V = {vddd} - V(b7_s)
+RBN7   bn7_s  bn7    1k
+BBN6   bn6_s  0      V = {vddd} - V(b6_s)
+RBN6   bn6_s  bn6    1k
+BBN5   bn5_s  0      V = {vddd} - V(b5_s)
+RBN5   bn5_s  bn5    1k
+BBN4   bn4_s  0      V = {vddd} - V(b4_s)
+RBN4   bn4_s  bn4    1k
+BBN3   bn3_s  0      V = {vddd} - V(b3_s)
+RBN3   bn3_s  bn3    1k
+BBN2   bn2_s  0      V = {vddd} - V(b2_s)
+RBN2   bn2_s  bn2    1k
+BBN1   bn1_s  0      V = {vddd} - V(b1_s)
+RBN1   bn1_s  bn1    1k
+BBN0   bn0_s  0      V = {vddd} - V(b0_s)
+RBN0   bn0_s  bn0    1k
+BCODE  code   0      V = (128 * V(b7_s) + 64 * V(b6_s) + 32 * V(b5_s) + 16 * V(b4_s)
++      + 8 * V(b3_s) + 4 * V(b2_s) + 2 * V(b1_s) + V(b0_s)) / {vddd}
+
+* ----------------------------------------------------------------------------
+* Bias and DAC
+* ----------------------------------------------------------------------------
+XBIAS  iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
+XDAC   vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++      conv comp dump snode vdda 0 csar_dac
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+dc vstep 0 255 1
+let icomp = i(vcomp) * 1e9
+let code = v(code)
+set wr_singlescale
+wrdata dac_sweep.txt code icomp
+
+* full scale, last point of the sweep
+* Gray step 170 is code 255
+let last = 170
+if abs(code[last] - 255) > 0.01
+  echo "Error: step 170 is not code 255"
+end
+let full_scale_na = icomp[last]
+let gain_error_pct = 100 * (full_scale_na / (255 * 4) - 1)
+let vbp_v = v(vbp)[last]
+let vbpc_v = v(vbpc)[last]
+let vbn_v = v(vbn)[last]
+let vbnc_v = v(vbnc)[last]
+let drop7_v = v(vdda)[last] - v(xdac.bl7)[last]
+let drop0_v = v(vdda)[last] - v(xdac.bl0)[last]
+let supply_na = -i(vdda)[last] * 1e9
+print full_scale_na gain_error_pct vbp_v vbpc_v vbn_v vbnc_v drop7_v drop0_v supply_na
+.endc
+
+.end

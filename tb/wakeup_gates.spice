@@ -1,0 +1,73 @@
+* wakeup_gates: reset release of the csar controller's gate netlist
+* ============================================================================
+* wakeup_gates.spice  reset release on the gate netlist
+* ============================================================================
+* The synthesised netlist of csar_sar runs on VDDL behind csar_power, all as
+* transistors, from EN rising to the third frame. RSTN must rise only once
+* VDDL is up, the frames must then start every ten clocks, and DRDY must
+* stay low. The 1024-clock count itself is run in tb/wakeup.spice, since
+* ngspice takes seconds for each clock of this netlist.
+
+.include build/kit_cells.spice
+.include build/csar_sar_gates.spice
+
+.param period    = 1u
+.param enable_at = 2.2u
+
+* ----------------------------------------------------------------------------
+* Supply and stimulus
+* ----------------------------------------------------------------------------
+Vsupply   vddd            0 {vddd}
+Vclock    clock_source    0 PULSE(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
+Rclock    clock_source    clk 1k
+Venable   enable_source   0 PULSE(0 {vddd} {enable_at} 2n 2n 1 2)
+Renable   enable_source   en 1k
+Vdecision decision_source 0 PULSE(0 {vddd} {period} 2n 2n {period-2n} {3*period})
+Rdecision decision_source dec 1k
+
+* ----------------------------------------------------------------------------
+* Circuit
+* ----------------------------------------------------------------------------
+Xpower vddd 0 en clk vddl rstn
++ sample_l conv_l rst_l b_l7 b_l6 b_l5 b_l4 b_l3 b_l2 b_l1 b_l0
++ bn_l7 bn_l6 bn_l5 bn_l4 bn_l3 bn_l2 bn_l1 bn_l0
++ dout_l7 dout_l6 dout_l5 dout_l4 dout_l3 dout_l2 dout_l1 dout_l0 drdy_l
++ sample conv rst b7 b6 b5 b4 b3 b2 b1 b0
++ bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
++ csar_power
+Xcontroller clk rstn dec
++ sample_l conv_l rst_l b_l7 b_l6 b_l5 b_l4 b_l3 b_l2 b_l1 b_l0
++ bn_l7 bn_l6 bn_l5 bn_l4 bn_l3 bn_l2 bn_l1 bn_l0
++ dout_l7 dout_l6 dout_l5 dout_l4 dout_l3 dout_l2 dout_l1 dout_l0 drdy_l
++ vddl 0
++ csar_sar
+
+* ----------------------------------------------------------------------------
+* Run and measurements
+* ----------------------------------------------------------------------------
+* The kit's flip-flops on a fed supply stop ngspice with a step too small at
+* clock edges under the default charge tolerance; a tighter one runs.
+.options abstol=1e-14 chgtol=1e-17 pivrel=0.1
+
+.control
+save v(vddd) v(vddl) v(rstn) v(sample) v(drdy)
+tran 10n 26u 0 50n
+let half = 0.5 * v(vddd)[0]
+let up   = 0.9 * v(vddd)[0]
+meas tran vddl_up     when v(vddl)=$&up rise=1
+meas tran release     when v(rstn)=$&half rise=1
+meas tran sample_1    when v(sample)=$&half rise=2
+meas tran sample_2    when v(sample)=$&half rise=3
+meas tran drdy_peak   max v(drdy) from=$&release to=26u
+let release_early   = release lt vddl_up
+let frame_error_ns  = (abs(sample_2 - sample_1 - 10 * 1u)) * 1e9
+let drdy_early      = drdy_peak gt half
+let release_delay_clocks = (release - vddl_up) / 1u
+echo "release_before_supply = $&release_early"
+echo "release_delay_clocks = $&release_delay_clocks"
+echo "frame_period_error_ns = $&frame_error_ns"
+echo "drdy_before_wakeup = $&drdy_early"
+.endc
+
+.end

@@ -1,0 +1,9 @@
+module garbled(A, Y);
+  input A;
+  output Y;
+  sg13g2_inv_1 _0_ (
+    .A(A),
+    .Y(Y)
+  );
+  always @(posedge A) Y <= 1;
+endmodule

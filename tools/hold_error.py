@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# ============================================================================
+# hold_error.py  held-current error of the memory cell
+# ============================================================================
+"""Reads the sample_hold table and prints the held-current error.
+
+The sampled current is the memory device's current just before SAMPLE falls.
+The held current is read at the end of every comparator reset (RST falling)
+until SAMPLE rises again, where COMP sits at its trip voltage. The error is
+the largest difference, in LSB of 4 nA; the memory drain's largest move and
+the length of the hold are printed too.
+"""
+
+import os
+import sys
+
+from waveform import WaveformError, crossings, read_table, value_at
+
+LSB       = 4e-9
+BEFORE    = 20e-9
+MIN_RESETS = 8
+
+
+def hold_error(data, half):
+    times = data["time"]
+    sample_falls = crossings(times, data["sample"], half, rising=False)
+    if not sample_falls:
+        raise WaveformError("SAMPLE never falls")
+    sample_fall = sample_falls[0]
+    sample_rises = [t for t in crossings(times, data["sample"], half, rising=True) if t > sample_fall]
+    frame_end = sample_rises[0] if sample_rises else times[-1]
+    resets = [t for t in crossings(times, data["rst"], half, rising=False)
+              if sample_fall < t <= frame_end]
+    if len(resets) < MIN_RESETS:
+        raise WaveformError(f"{len(resets)} resets in the hold, expected {MIN_RESETS} or more")
+    held = value_at(times, data["ids"], sample_fall - BEFORE)
+    drain = value_at(times, data["vd"], sample_fall - BEFORE)
+    error = max(abs(value_at(times, data["ids"], t - BEFORE) - held) for t in resets)
+    step = max(abs(value_at(times, data["vd"], t - BEFORE) - drain) for t in resets)
+    return {"error_lsb": error / LSB,
+            "held_na": held * 1e9,
+            "drain_step_mv": step * 1e3,
+            "hold_us": (resets[-1] - sample_fall) * 1e6}
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sample_hold.txt")
+    try:
+        data = read_table(path, ["ids", "vd", "sample", "rst", "vddd"])
+        half = 0.5 * data["vddd"][0]
+        figures = hold_error(data, half)
+    except WaveformError as error:
+        print(f"hold_error.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
