@@ -12,7 +12,7 @@ csar bias_loop  gate-line helper loop gain of csar_bias
 
 .include spice/csar_dac.spice
 
-* defaults for a run by hand; the corner's own come later and win
+* defaults for a run by hand, overridden by the corner's own
 .param vdd=1.2 vddd=1.2
 
 * At reltol=1e-4 the operating point at the fast corner never settles to the
@@ -32,7 +32,7 @@ VJA    ja     0      0.45
 VJB    jb     0      0.45
 
 * ----------------------------------------------------------------------------
-* Unit current: 4 nA with 1 pF and 1 TOhm
+* Unit current of 4 nA with 1 pF and 1 TOhm
 * ----------------------------------------------------------------------------
 IUNIT  0      iunit  4n
 CUNIT  iunit  0      1p
@@ -56,7 +56,7 @@ XDAC   vbp vbpc high high high high high high high high low low low low low low 
 +      high comp dump snode vdda 0 csar_dac
 
 * ----------------------------------------------------------------------------
-* Memory J loads: 64 units each, cascoded
+* Memory J loads of 64 units each, cascoded
 * ----------------------------------------------------------------------------
 .subckt jload vbp vbpc drain vdda
 XJ0  line vbp vdda vdda sg13_lv_pmos w=6u l=16u
@@ -95,7 +95,7 @@ alter iref acmag = 0
 alter ivbp acmag = 1
 ac dec 40 1 100meg
 
-* return ratio in the second plot; ac1 holds the first run
+* return ratio in the second plot, with ac1 holding the first run
 let forward = ac1.v(vbp) / ac1.v(xbias.ref)
 let backward = v(xbias.ref) / v(vbp)
 let loop = -1 * forward * backward

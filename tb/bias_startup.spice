@@ -13,7 +13,7 @@ csar bias_startup  start-up of csar_bias with the DAC and both J loads
 
 .include spice/csar_dac.spice
 
-* defaults for a run by hand; the corner's own come later and win
+* defaults for a run by hand, overridden by the corner's own
 .param vdd=1.2 vddd=1.2
 
 * ----------------------------------------------------------------------------
@@ -28,7 +28,7 @@ VJA    ja     0      0.45
 VJB    jb     0      0.45
 
 * ----------------------------------------------------------------------------
-* Unit current: 4 nA with 1 pF and 1 TOhm
+* Unit current of 4 nA with 1 pF and 1 TOhm
 * ----------------------------------------------------------------------------
 IUNIT  0      iunit  4n
 CUNIT  iunit  0      1p
@@ -55,7 +55,7 @@ XDAC   vbp vbpc high high high high high high high high low low low low low low 
 +      high comp dump snode vdda 0 csar_dac
 
 * ----------------------------------------------------------------------------
-* Memory J loads: 64 units each, cascoded
+* Memory J loads of 64 units each, cascoded
 * ----------------------------------------------------------------------------
 .subckt jload vbp vbpc drain vdda
 XJ0  line vbp vdda vdda sg13_lv_pmos w=6u l=16u
@@ -83,10 +83,10 @@ XJB    vbp vbpc jb vdda jload
 * Run
 * ----------------------------------------------------------------------------
 * The kit's models stop with timestep too small under trapezoidal
-* integration. reltol=1e-4 resolves the nA currents to the 0.2% band; at the
-* default 1e-3 the slow corner settles 40% early. At reltol=1e-4 the
+* integration. reltol=1e-4 resolves the nA currents to the 0.2% band, where
+* the default 1e-3 leaves errors of a few mV on VBP. At reltol=1e-4 the
 * operating point at the fast corner never settles to the default vntol of
-* 1 uV; 10 uV is still below what reltol asks of any node above 0.1 V.
+* 1 uV, and 10 uV is still below what reltol asks of any node above 0.1 V.
 .option method=gear reltol=1e-4 vntol=1e-5
 .tran 0.2u 2.04m
 

@@ -8,7 +8,7 @@ csar dac_sweep  DC code sweep of csar_dac with csar_bias
 
 .include spice/csar_dac.spice
 
-* defaults for a run by hand; the corner's own come later and win
+* defaults for a run by hand, overridden by the corner's own
 .param vdd=1.2 vddd=1.2
 
 * At reltol=1e-4 the operating point at the fast corner never settles to the
@@ -26,7 +26,7 @@ VDUMP  dump   0      0.5
 VSNODE snode  0      0.5
 
 * ----------------------------------------------------------------------------
-* Unit current: 4 nA with 1 pF and 1 TOhm
+* Unit current of 4 nA with 1 pF and 1 TOhm
 * ----------------------------------------------------------------------------
 IUNIT  0      iunit  4n
 CUNIT  iunit  0      1p
@@ -46,9 +46,9 @@ XCONV  conv   conv_a vddd   0   sg13g2_buf_1
 * Codes
 * ----------------------------------------------------------------------------
 * The sweep steps through the codes in Gray order, so that each step moves
-* one switch pair: a step that moves several stops Newton and falls back to
+* one switch pair. A step that moves several stops Newton and falls back to
 * gmin stepping, several times slower. B and BN come through 1 kOhm without
-* kit buffers: a buffer that flips in one DC step stops Newton at nearly
+* kit buffers. A buffer that flips in one DC step stops Newton at nearly
 * every step once mismatch is on, and at DC a buffer is only a 0 or VDDD
 * level behind about 1 kOhm. CODE is the code as a voltage.
 .func graybit(s, w) = floor(s / w + 1e-3) + floor(s / (2 * w) + 1e-3)
@@ -108,8 +108,7 @@ let code = v(code)
 set wr_singlescale
 wrdata dac_sweep.txt code icomp
 
-* full scale, last point of the sweep
-* Gray step 170 is code 255
+* full scale, at Gray step 170
 let last = 170
 if abs(code[last] - 255) > 0.01
   echo "Error: step 170 is not code 255"

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import settling  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-TAU   = CASES / "bias_startup_tau.txt"    # EN at 100 us; tau 20, 40 and 10 us
+TAU   = CASES / "bias_startup_tau.txt"    # EN at 100 us, tau 20, 40 and 10 us
 
 
 def run(path):

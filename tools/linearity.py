@@ -3,9 +3,9 @@
 # linearity.py  DNL and INL of the DAC code sweep
 # ============================================================================
 # Reads the sweep that tb/dac_sweep.spice writes, one line per code with the
-# sweep step, the code and the current into COMP in nA, and prints dnl_lsb and inl_lsb: worst
-# |DNL| and worst |INL| in LSB after endpoint gain correction, the straight
-# line through code 0 and code 255.
+# sweep step, the code and the current into COMP in nA. Prints dnl_lsb and
+# inl_lsb, the worst |DNL| and worst |INL| in LSB after endpoint gain
+# correction, the straight line through code 0 and code 255.
 #
 #   python3 tools/linearity.py [dac_sweep.txt]
 #

@@ -2,11 +2,11 @@
 # ============================================================================
 # settling.py  settling time of bias output currents after enable
 # ============================================================================
-# Reads the waveform that tb/bias_startup.spice writes (columns: time, EN,
-# then one column per output current) and prints settle_us, the time from the
-# last rising edge of EN until every current stays within 0.2% of its final
-# value. The final value is the last sample; a current that still drifts
-# over the last tenth of the run has no final value, and that is an error.
+# Reads the waveform that tb/bias_startup.spice writes, with time, EN and one
+# column per output current, and prints settle_us, the time from the last
+# rising edge of EN until every current stays within 0.2% of its final value.
+# The final value is the last sample. A current that still drifts over the
+# last tenth of the run has no final value, and that is an error.
 #
 #   python3 tools/settling.py [bias_startup.txt]
 #
