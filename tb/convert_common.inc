@@ -57,12 +57,13 @@ set num_threads=1
 save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) v(xadc.sample) v(vddd)
 let frame = 10 * period
 
-* inputs in nA, one a frame from frame 3; group 1 is the eight-point set,
+* inputs in nA, one a frame from frame 7, so the lines have settled from
+* the operating point under switching; group 1 is the eight-point set,
 * group 2 the frames right after full scale
 compose inputs values 10.9 1013.3 147.3 858.2 289.7 712.9 433.1 571.4 1013.3 10.9 1013.3 0
 compose groups values 1 1 1 1 1 1 1 1 0 2 0 2
 let frames = length(inputs)
-let first  = 3
+let first  = 7
 
 * first frame edge: the first rise of SAMPLE after one clock
 let probe = 1.5 * frame
