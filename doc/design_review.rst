@@ -34,7 +34,9 @@ The findings are listed in the table below.
        nine drains. The first comparator stage runs at 256 nA in both
        phases.
      - comparator (recovery trials, COMP capacitance at codes 0, 128 and
-       255); convert at 433.1 and 571.4 nA.
+       255); convert at 433.1 and 571.4 nA. Still open: the trial after a
+       full-scale trial with COMP high reads 5.8 nA against the held
+       current at slow and decides wrong, and COMP is 38 to 88 fF.
    * - R2
      - A 10 GOhm source on IUNIT loses 10 to 30 pA, a 0.25 to 0.75% gain
        error.
@@ -108,7 +110,9 @@ The findings are listed in the table below.
      - Margin
      - A hold capacitor of 0.8 pF, a half-size dummy, and a gate switch that
        opens one gate delay before the diode switch.
-     - sample_hold at the fast corner; the model's noise is not built yet.
+     - sample_hold at the fast corner, which does not run yet (its operating
+       point does not converge); sample_hold_slow reads 2.1 LSB. The
+       model's noise is not built yet.
    * - R13
      - The unit sigma is 1.4 to 1.65%, not 1.2%.
      - Margin
@@ -135,8 +139,8 @@ The findings are listed in the table below.
      - Serious
      - Always-on flip-flops in csar_power hold RSTN low until VDDL is up and
        release it on a clock edge.
-     - wakeup on the transistor netlist (rows wakeup_early_drdy and
-       wakeup_first_drdy).
+     - wakeup_gates on the gate netlist as transistors (RSTN 1.8 clocks
+       after VDDL is up); wakeup runs the product's 1024-clock count.
    * - C2
      - The common-gate input carries only IIN, so its conductance vanishes
        near zero input and the pin cannot settle after a full-scale frame;
@@ -146,4 +150,4 @@ The findings are listed in the table below.
        removes it at the device's drain; the memory's J is 512 nA, so its
        own loop settles at zero input too.
      - convert's frames from full scale to 10.9 nA and to 0 (row
-       codes_after_full_scale).
+       codes_after_full_scale, 0 LSB at tt).

@@ -44,7 +44,42 @@ The top level csar_adc (spice/csar_adc.spice) has the pins below.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its figure. Every
+figure comes from the schematics (no layout is drawn yet), simulated in
+ngspice by `signoff run signoff/csar.toml` on a clean clone of the commit
+"Convert reads from frame 7" (run A). Where a run gave no value, the
+reason stands in signoff/pending.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| codes_typical, worst code error | 1 LSB | 1 LSB: codes 3, 254, 37, 214, 72, 178, 108, 143 for the eight inputs in order | tt | A |
+| codes, worst code error | 1 LSB | 1 LSB at tt; slow and fast gave no value | all | A |
+| codes after a full-scale frame (own row) | 1 LSB | 0 LSB (codes 3 and 0) | tt | A |
+| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.11 to 0.33 LSB | tt | A |
+| dac_inl, 10 fixed-seed samples | 1 LSB | 0.10 to 0.24 LSB | tt | A |
+| comparator_resolve, 2 nA either side | 500 ns | 170 ns; the recovery trial after a full-scale trial of the other sign decides wrong | slow | A |
+| COMP capacitance at codes 0, 128, 255 (budget) | 30 fF | 38, 88, 21 fF | slow | A |
+| sample_hold, held-current error over 10 us | 0.5 LSB | no value (operating point) | fast | A |
+| sample_hold_slow (own row) | 0.5 LSB | 2.1 LSB, memory drain step 24 mV | slow | A |
+| bias_startup, 0.2% settling | 500 us | 182 us | slow | A |
+| bias_loop, phase margin | 45 deg | 58.7, 69.4, 55.4 deg | tt, slow, fast | A |
+| power | 13 uW | POWER_TT | tt | A |
+| standby | 300 nW | 264 nW (VDDA 76 nW, VDDD 188 nW) | fast | A |
+| wakeup on the gate netlist (own rows) | ordered release | RSTN 1.8 clocks after VDDL is up, frames of 10 clocks, no DRDY | tt | A |
+| wakeup, product count (own rows) | 1024 to 1034 clocks | first DRDY at clock 1032, none earlier | tt | A |
+| model_agreement, ENOB, logic, flow | | not built yet | | |
+
+By hand, at the slow and fast corners, the convert bench gave no codes:
+the whole converter's operating point did not converge there
+(doc/design_notes.rst, Section 4.1).
+
+The design differs from the plan as follows: the comparator's first stage
+runs at 256 nA in both phases and DUMP is held by a diode-connected sink
+rather than at the trip voltage; the memory's J is 512 nA and a 256 nA bias
+flows through the common-gate input; the analog benches run a build of the
+controller whose wake-up is 16 clocks, while tb/wakeup.spice runs the
+product's 1024. doc/design_review.rst and doc/design_notes.rst give the
+reasons.
 
 ## 3 Use
 
@@ -78,4 +113,4 @@ the list of open items:
 | tools/ | measurements read by the benches, and the netlist writer of the logic |
 | tests/ | tests of the measurements; test inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, and the bias and DAC notes |
