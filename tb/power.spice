@@ -4,7 +4,8 @@
 * ============================================================================
 * The controller is its synthesised netlist of kit cells behind csar_power.
 * The converter starts from its operating point with EN high, so the bias
-* is settled at t = 0, and power is averaged over two whole frames.
+* is settled at t = 0, and power is averaged over one whole frame, since the gate netlist runs at
+* about three minutes of CPU for each microsecond.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
@@ -53,11 +54,11 @@ Cdrdy    drdy       0 20f
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd) v(dout7) v(dout0)
-tran 20n 25u 0 50n
-meas tran current_a avg i(vdda) from=5u to=25u
-meas tran current_d avg i(vddd) from=5u to=25u
-meas tran code_msb  find v(dout7) at=24.9u
-meas tran code_lsb  find v(dout0) at=24.9u
+tran 20n 15u 0 50n
+meas tran current_a avg i(vdda) from=5u to=15u
+meas tran current_d avg i(vddd) from=5u to=15u
+meas tran code_msb  find v(dout7) at=14.9u
+meas tran code_lsb  find v(dout0) at=14.9u
 let power_uw = -(current_a * v(vdda)[0] + current_d * v(vddd)[0]) * 1e6
 let analog_uw = -current_a * v(vdda)[0] * 1e6
 let logic_uw  = -current_d * v(vddd)[0] * 1e6

@@ -63,10 +63,11 @@ reason stands in signoff/pending.
 | sample_hold_slow (own row) | 0.5 LSB | 2.1 LSB, memory drain step 24 mV | slow | A |
 | bias_startup, 0.2% settling | 500 us | 182 us | slow | A |
 | bias_loop, phase margin | 45 deg | 58.7, 69.4, 55.4 deg | tt, slow, fast | A |
-| power | 13 uW | POWER_TT | tt | A |
+| power | 13 uW | no figure yet: run A's power bench, then averaged over two frames, was still running after 55 minutes; it now averages one frame | tt | A |
 | standby | 300 nW | 264 nW (VDDA 76 nW, VDDD 188 nW) | fast | A |
 | wakeup on the gate netlist (own rows) | ordered release | RSTN 1.8 clocks after VDDL is up, frames of 10 clocks, no DRDY | tt | A |
 | wakeup, product count (own rows) | 1024 to 1034 clocks | first DRDY at clock 1032, none earlier | tt | A |
+| codes_200k (stretch) | 1 LSB | 2 LSB; 4 LSB after a full-scale frame | tt | A |
 | model_agreement, ENOB, logic, flow | | not built yet | | |
 
 By hand, at the slow and fast corners, the convert bench gave no codes:
