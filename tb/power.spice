@@ -4,8 +4,8 @@
 * ============================================================================
 * The controller is its synthesised netlist of kit cells behind csar_power.
 * The converter starts from its operating point with EN high, so the bias
-* is settled at t = 0, and power is averaged over one whole frame, since the gate netlist runs at
-* about three minutes of CPU for each microsecond.
+* is settled at t = 0, and power is averaged over one whole frame, since
+* the gate netlist runs at about three minutes of CPU for each microsecond.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
