@@ -52,8 +52,9 @@ convert: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ runs whole; only SIGNOFF PASS or OPEN, the
-# last line, lets the check pass.
+# Every configuration in signoff/ runs whole.  The check passes only on exit
+# status 0 with a last line that begins SIGNOFF PASS or SIGNOFF OPEN; the
+# verdict line carries the design's name and counts after those words.
 check: all
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
@@ -61,10 +62,10 @@ check: all
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > $$log 2>&1; \
+	  signoff run $$config > $$log 2>&1 || status=1; \
 	  cat $$log; \
 	  case "$$(tail -n 1 $$log)" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
 	    *) status=1 ;; \
 	  esac; \
 	done; \

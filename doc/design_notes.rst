@@ -123,3 +123,14 @@ CSAR_WAKE_BITS=4); the product's count runs in tb/wakeup.spice.
 
 In ngspice's control language, < and > inside an if are taken as output
 redirection. The benches use lt and gt.
+
+5. Build and check
+==================
+
+5.1 Verdict line read whole
+---------------------------
+
+The check target first compared signoff's whole last line with the bare
+words SIGNOFF OPEN. The verdict line goes on with the design's name and its
+counts, so a run that ended SIGNOFF OPEN made the check fail. The target now
+takes signoff's exit status and matches only the first two words.
