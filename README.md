@@ -46,28 +46,31 @@ The top level csar_adc (spice/csar_adc.spice) has the pins below.
 
 The table below gives each row of the specification with its figure. Every
 figure comes from the schematics (no layout is drawn yet), simulated in
-ngspice by `signoff run signoff/csar.toml` on a clean clone of the commit
-"Convert reads from frame 7" (run A). Where a run gave no value, the
-reason stands in signoff/pending.
+ngspice by `signoff run signoff/csar.toml` within `.ci/run` on a clean
+clone of the commit "Check target reads signoff's exit status and the
+verdict's first words", with an empty HOME (run B, SIGNOFF OPEN). An
+earlier sign-off run on the commit "Convert reads from frame 7" (run A)
+gave the same figures for every row but power, which it did not finish.
+Where a run gave no value, the reason stands in signoff/pending.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| codes_typical, worst code error | 1 LSB | 1 LSB: codes 3, 254, 37, 214, 72, 178, 108, 143 for the eight inputs in order | tt | A |
-| codes, worst code error | 1 LSB | 1 LSB at tt; slow and fast gave no value | all | A |
-| codes after a full-scale frame (own row) | 1 LSB | 0 LSB (codes 3 and 0) | tt | A |
-| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.11 to 0.33 LSB | tt | A |
-| dac_inl, 10 fixed-seed samples | 1 LSB | 0.10 to 0.24 LSB | tt | A |
-| comparator_resolve, 2 nA either side | 500 ns | 170 ns; the recovery trial after a full-scale trial of the other sign decides wrong | slow | A |
-| COMP capacitance at codes 0, 128, 255 (budget) | 30 fF | 38, 88, 21 fF | slow | A |
-| sample_hold, held-current error over 10 us | 0.5 LSB | no value (operating point) | fast | A |
-| sample_hold_slow (own row) | 0.5 LSB | 2.1 LSB, memory drain step 24 mV | slow | A |
-| bias_startup, 0.2% settling | 500 us | 182 us | slow | A |
-| bias_loop, phase margin | 45 deg | 58.7, 69.4, 55.4 deg | tt, slow, fast | A |
-| power | 13 uW | no figure yet: run A's power bench, then averaged over two frames, was still running after 55 minutes; it now averages one frame | tt | A |
-| standby | 300 nW | 264 nW (VDDA 76 nW, VDDD 188 nW) | fast | A |
-| wakeup on the gate netlist (own rows) | ordered release | RSTN 1.8 clocks after VDDL is up, frames of 10 clocks, no DRDY | tt | A |
-| wakeup, product count (own rows) | 1024 to 1034 clocks | first DRDY at clock 1032, none earlier | tt | A |
-| codes_200k (stretch) | 1 LSB | 2 LSB; 4 LSB after a full-scale frame | tt | A |
+| codes_typical, worst code error | 1 LSB | 1 LSB: codes 3, 254, 37, 214, 72, 178, 108, 143 for the eight inputs in order | tt | B |
+| codes, worst code error | 1 LSB | 1 LSB at tt; slow and fast gave no value | all | B |
+| codes after a full-scale frame (own row) | 1 LSB | 0 LSB (codes 3 and 0) | tt | B |
+| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.11 to 0.33 LSB | tt | B |
+| dac_inl, 10 fixed-seed samples | 1 LSB | 0.10 to 0.24 LSB | tt | B |
+| comparator_resolve, 2 nA either side | 500 ns | 170 ns; the recovery trial after a full-scale trial of the other sign decides wrong | slow | B |
+| COMP capacitance at codes 0, 128, 255 (budget) | 30 fF | 38, 88, 21 fF | slow | B |
+| sample_hold, held-current error over 10 us | 0.5 LSB | no value (operating point) | fast | B |
+| sample_hold_slow (own row) | 0.5 LSB | 2.1 LSB, memory drain step 24 mV | slow | B |
+| bias_startup, 0.2% settling | 500 us | 182 us | slow | B |
+| bias_loop, phase margin | 45 deg | 58.7, 69.4, 55.4 deg | tt, slow, fast | B |
+| power, full-scale input, one frame | 13 uW | 6.07 uW (VDDA 3.95 uW, VDDD 2.12 uW), DOUT7 and DOUT0 high | tt | B |
+| standby | 300 nW | 264 nW (VDDA 76 nW, VDDD 188 nW) | fast | B |
+| wakeup on the gate netlist (own rows) | ordered release | RSTN 1.8 clocks after VDDL is up, frames of 10 clocks, no DRDY | tt | B |
+| wakeup, product count (own rows) | 1024 to 1034 clocks | first DRDY at clock 1032, none earlier | tt | B |
+| codes_200k (stretch) | 1 LSB | 2 LSB; 4 LSB after a full-scale frame | tt | B |
 | model_agreement, ENOB, logic, flow | | not built yet | | |
 
 By hand, at the slow and fast corners, the convert bench gave no codes:
