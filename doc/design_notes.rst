@@ -102,8 +102,8 @@ from the operating point with EN high. A start from standby needs every
 node of the DAC and comparator tied in standby; that is open.
 
 At the fast corner the operating point fails in gmin stepping, source
-stepping and the transient start alike, at 70 C and at 27 C, at 1.32 V and
-at 1.2 V. With every node of the convert deck set beforehand (.nodeset) to
+stepping and the transient start alike. It fails at 70 C and 1.32 V, and
+also with either 27 C or 1.2 V put in place; 27 C at 1.2 V was not run. With every node of the convert deck set beforehand (.nodeset) to
 its operating point at the typical corner it converged in 2.5 s. The same
 with the bias lines alone, or with every node of csar_bias, still failed,
 so the hard nodes lie in the memory, DAC, comparator or power switch. No
