@@ -43,6 +43,14 @@ build/kit_cells.spice:
 include mk/logic.mk
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each drawn block has its own make fragment; extraction is capacitance only.
+-include mk/layout_dac.mk mk/layout_comparator.mk
+.PHONY: layout
+layout: layout_dac layout_comparator
+
+# ----------------------------------------------------------------------------
 # Main job, tests and sign-off
 # ----------------------------------------------------------------------------
 convert: all

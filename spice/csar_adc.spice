@@ -22,7 +22,7 @@ Xbias        IUNIT ENI VBP VBPC VBN VBNC VDDA VSS csar_bias
 Xmemory      IIN SNODE COMP ENI SAMPLE CONV VBP VBPC VBNC VDDA VSS csar_memory
 
 Xdac         VBP VBPC B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
-+            CONV COMP DUMP SNODE VDDA VSS csar_dac
++            CONV ENI COMP DUMP SNODE VDDA VSS csar_dac
 
 Xcomparator  COMP DUMP RST ENI DEC VBN VDDA VDDD VSS csar_comparator
 

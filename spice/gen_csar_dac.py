@@ -10,7 +10,7 @@ import sys
 BITS  = 8
 PORTS = (["VBP", "VBPC"] + [f"B{k}" for k in reversed(range(BITS))]
          + [f"BN{k}" for k in reversed(range(BITS))]
-         + ["CONV", "COMP", "DUMP", "SNODE", "VDDA", "VSS"])
+         + ["CONV", "EN", "COMP", "DUMP", "SNODE", "VDDA", "VSS"])
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -33,6 +33,7 @@ HALF_UNIT   = ("1.5u", "32u")       # one device of double length
 DRIVER_P    = ("0.15u", "0.5u")     # long, to keep its leakage off VBPC
 DRIVER_N    = ("0.3u",  "0.13u")
 DECAP       = ("30u",   "30u")      # VBPC to VDDA, about 1.4 pF
+TIE         = ("0.15u", "2u")       # bit line to VDDA in standby, long for low leakage
 
 # ----------------------------------------------------------------------------
 # Estimated wire loads
@@ -95,6 +96,12 @@ def netlist():
     out += [mos("IP", "CONVN", "CONV", "VDDA", "VDDA", "pmos", DRIVER_P),
             mos("IN", "CONVN", "CONV", "VSS", "VSS", "nmos", DRIVER_N)]
     out += switch_pair("H", "BLH", "CONVN", "CONV", "SNODE", HALF_SWITCH)
+
+    # With EN low every unit and switch is off, so each bit line is tied to
+    # VDDA and the standby operating point has no floating node.
+    out += ["", "* standby ties"]
+    for line in [f"BL{k}" for k in reversed(range(BITS))] + ["BLH"]:
+        out += [mos(f"T{line[2:]}", line, "EN", "VDDA", "VDDA", "pmos", TIE)]
 
     out += ["", "* VBPC decoupling",
             f"XCDEC       VBPC   VDDA   cap_cmim w={DECAP[0]} l={DECAP[1]}"]

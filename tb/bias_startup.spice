@@ -52,7 +52,7 @@ XLOW   low    low_a  vddd   0   sg13g2_buf_1
 * ----------------------------------------------------------------------------
 XBIAS  iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
 XDAC   vbp vbpc high high high high high high high high low low low low low low low low
-+      high comp dump snode vdda 0 csar_dac
++      high en comp dump snode vdda 0 csar_dac
 
 * ----------------------------------------------------------------------------
 * Memory J loads of 64 units each, cascoded

@@ -93,7 +93,7 @@ Xbn0     bn0        b0       vddd 0 sg13g2_inv_1
 Xbias        iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
 Xmemory      iin snode comp en sample conv vbp vbpc vbnc vdda 0 csar_memory
 Xdac         vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+            conv comp dump snode vdda 0 csar_dac
++            conv en comp dump snode vdda 0 csar_dac
 Xcomparator  comp dump rst en dec vbn vdda vddd 0 csar_comparator
 Cwire_comp   comp  0 4f
 Cwire_vbn    vbn   0 20f

@@ -95,7 +95,7 @@ BCODE  code   0      V = (128 * V(b7_s) + 64 * V(b6_s) + 32 * V(b5_s) + 16 * V(b
 * ----------------------------------------------------------------------------
 XBIAS  iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
 XDAC   vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+      conv comp dump snode vdda 0 csar_dac
++      conv en comp dump snode vdda 0 csar_dac
 
 * ----------------------------------------------------------------------------
 * Sweep

@@ -126,3 +126,26 @@ C {lab_pin.sym} 1020 20 0 0 {name=l67 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 1060 50 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 20 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {keeps the off switches saturated} 1170 10 0 0 0.2 0.2 {}
+T {standby ties} 1000 160 0 0 0.3 0.3 {layer=4}
+T {With EN low the sources are off, so every stage node is pulled to VDDA.} 1000 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MTC l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 1 {name=l70 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1020 260 0 0 {name=l71 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 230 0 1 {name=l72 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 260 0 1 {name=l73 sig_type=std_logic lab=VDDA}
+T {long, little leakage on COMP} 1170 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 370 0 0 {name=MT1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 400 0 1 {name=l74 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1020 370 0 0 {name=l75 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 340 0 1 {name=l76 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 370 0 1 {name=l77 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 480 0 0 {name=MT2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 510 0 1 {name=l78 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1020 480 0 0 {name=l79 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 450 0 1 {name=l80 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 480 0 1 {name=l81 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 590 0 0 {name=MT3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 620 0 1 {name=l82 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1020 590 0 0 {name=l83 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 560 0 1 {name=l84 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1060 590 0 1 {name=l85 sig_type=std_logic lab=VDDA}
