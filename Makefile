@@ -16,7 +16,7 @@ CELLS    := csar_bias csar_memory csar_dac_unit csar_comparator csar_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic test check convert clean
-all: netlists logic build/kit_cells.spice
+all: netlists logic build/kit_cells.spice layout
 
 netlists: $(NETLISTS)
 
@@ -63,7 +63,7 @@ test:
 # Every configuration in signoff/ runs whole.  The check passes only on exit
 # status 0 with a last line that begins SIGNOFF PASS or SIGNOFF OPEN; the
 # verdict line carries the design's name and counts after those words.
-check: all
+check: all layout_rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@status=0; \

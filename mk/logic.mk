@@ -31,7 +31,7 @@ logic: build/csar_sar.so build/csar_sar_bench.so build/csar_sar_gates.spice buil
 # vlnggen names its library after the first argument that ends in .v, so the
 # wrapper is linked in under that name. It returns 0 even when Verilator
 # fails, hence the test for the library. csar_sar.so is the product;
-# csar_sar_bench.so has the 16-clock wake-up that the analog benches use.
+# csar_sar_bench.so has the 4-clock wake-up that the analog benches use.
 define cosim_library
 	rm -rf build/$(1)
 	mkdir -p build/$(1)
@@ -45,8 +45,8 @@ endef
 build/csar_sar.so: $(LOGIC_SOURCES)
 	$(call cosim_library,csar_sar,,$@)
 
-build/csar_sar_bench.so: $(LOGIC_SOURCES)
-	$(call cosim_library,csar_sar_bench,-DCSAR_WAKE_BITS=4,$@)
+build/csar_sar_bench.so: $(LOGIC_SOURCES) mk/logic.mk
+	$(call cosim_library,csar_sar_bench,-DCSAR_WAKE_BITS=2,$@)
 
 # ----------------------------------------------------------------------------
 # Gate netlist

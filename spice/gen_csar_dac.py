@@ -4,13 +4,22 @@
 # ============================================================================
 # Run by hand from the project root, and commit its output.
 #   python3 spice/gen_csar_dac.py > spice/csar_dac.spice
+#
+# The units follow the bit map that the layout script draws from, one
+# instance for each position of a bit, named by its row (from the bottom)
+# and column (from the left). The dummies are drawn with their gates on the
+# VBP poly of their columns and their drains on VDDA, so they are typed out
+# too: they carry no current but load VBP.
 
+import pathlib
 import sys
 
 BITS  = 8
 PORTS = (["VBP", "VBPC"] + [f"B{k}" for k in reversed(range(BITS))]
          + [f"BN{k}" for k in reversed(range(BITS))]
          + ["CONV", "EN", "COMP", "DUMP", "SNODE", "VDDA", "VSS"])
+MAP   = pathlib.Path(__file__).resolve().parents[1] / "layout" / "csar_dac_map.txt"
+DUMMY = "D"
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -36,18 +45,40 @@ DECAP       = ("30u",   "30u")      # VBPC to VDDA, about 1.4 pF
 TIE         = ("0.15u", "2u")       # bit line to VDDA in standby, long for low leakage
 
 # ----------------------------------------------------------------------------
-# Estimated wire loads
+# Bit map
 # ----------------------------------------------------------------------------
-# 0.2 fF/um of route in a 120 um by 120 um core of 16 rows of 16 units. A bit
-# line runs along every row that holds its units, plus one 120 um spine to
-# the switches at the core's edge. The switches sit beside the comparator, so
-# COMP and SNODE are short. DUMP crosses the core once, and VBP runs along all
-# 16 rows and the spine.
-FF_PER_UM = 0.2
-ROW_UM    = 120
-ROWS      = {7: 8, 6: 4, 5: 2, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1, "H": 1}
-ROUTE_UM  = {"COMP": 40, "SNODE": 40, "DUMP": 120, "VBP": 17 * ROW_UM, "VBPC": 120}
 
+class MapError(Exception):
+    """The bit map cannot be read."""
+
+
+def read_map(path=MAP):
+    """({(row, column): bit} of the units, [(row, column)] of the dummies), row 0 at the bottom."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MapError(f"cannot read {path}: {error.strerror}") from None
+    rows = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise MapError(f"{path}: rows of unequal length, or no rows")
+    units, dummies = {}, []
+    for height, words in enumerate(rows):
+        for column, word in enumerate(words):
+            if word == DUMMY:
+                dummies.append((len(rows) - 1 - height, column))
+                continue
+            if not (word.isdigit() and int(word) < BITS):
+                raise MapError(f"{path}: '{word}' is neither a bit nor {DUMMY}")
+            units[len(rows) - 1 - height, column] = int(word)
+    absent = [bit for bit in range(BITS) if bit not in units.values()]
+    if absent:
+        raise MapError(f"{path}: bit {absent[0]} has no unit")
+    return units, sorted(dummies)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
 
 def mos(name, drain, gate, source, body, kind, size):
     w, l = size
@@ -67,11 +98,7 @@ def switch_pair(name, line, on_comp, on_dump, comp, size):
             *driver(f"D{name}", f"GD{name}", on_dump)]
 
 
-def wire(net, um):
-    return f"CW_{net:<8} {net:<6} VSS {FF_PER_UM * um:.0f}f"
-
-
-def netlist():
+def netlist(units, dummies):
     out = ["* " + "=" * 76,
            "* csar_dac.spice  binary-weighted current DAC of csar",
            "* " + "=" * 76,
@@ -79,9 +106,13 @@ def netlist():
            "",
            ".subckt csar_dac " + " ".join(PORTS)]
 
-    out += ["", "* units, 2^k on bit line BLk"]
+    out += ["", "* units of bit k on bit line BLk, as the bit map places them"]
     for k in reversed(range(BITS)):
-        out += [f"XU{k}_{i:03d} BL{k} VBP VDDA csar_dac_unit" for i in range(2 ** k)]
+        out += [f"XU{k}_R{row:02d}C{column:02d} BL{k} VBP VDDA csar_dac_unit"
+                for (row, column), bit in sorted(units.items()) if bit == k]
+
+    out += ["", "* dummies, drain and source on VDDA"]
+    out += [f"XDUMMY_R{row:02d}C{column:02d} VDDA VBP VDDA csar_dac_unit" for row, column in dummies]
 
     # Two units in series would leave a node between them that floats in
     # standby, is coupled above VDDA when VBP rises, and stops the simulator.
@@ -106,15 +137,19 @@ def netlist():
     out += ["", "* VBPC decoupling",
             f"XCDEC       VBPC   VDDA   cap_cmim w={DECAP[0]} l={DECAP[1]}"]
 
-    out += ["", "* estimated wire loads"]
-    for k in reversed(range(BITS)):
-        out.append(wire(f"BL{k}", ROWS[k] * ROW_UM + ROW_UM))
-    out.append(wire("BLH", ROWS["H"] * ROW_UM + ROW_UM))
-    out += [wire(net, um) for net, um in ROUTE_UM.items()]
-
     out += [".ends csar_dac", ""]
     return "\n".join(out)
 
 
+def main():
+    try:
+        units, dummies = read_map()
+    except MapError as error:
+        print(f"gen_csar_dac.py: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(netlist(units, dummies))
+    return 0
+
+
 if __name__ == "__main__":
-    sys.stdout.write(netlist())
+    sys.exit(main())

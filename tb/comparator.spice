@@ -93,7 +93,9 @@ Xbn0     bn0        b0       vddd 0 sg13g2_inv_1
 Xbias        iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
 Xmemory      iin snode comp en sample conv vbp vbpc vbnc vdda 0 csar_memory
 Xdac         vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
-+            conv en comp dump snode vdda 0 csar_dac
++            conv en comp_dac dump snode vdda 0 csar_dac
+* DAC current read at its port, since the extracted DAC renumbers devices
+Vdac_comp    comp  comp_dac 0
 Xcomparator  comp dump rst en dec vbn vdda vddd 0 csar_comparator
 Cwire_comp   comp  0 4f
 Cwire_vbn    vbn   0 20f
@@ -109,16 +111,14 @@ Xdec_load    dec_l dec vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(comp) v(dec) v(rst) v(vddd) @n.xmemory.xmm.nsg13_lv_nmos[ids] @n.xmemory.xmjc.nsg13_lv_pmos[ids]
-+ @n.xdac.xsc7.nsg13_lv_pmos[ids] @n.xdac.xsc6.nsg13_lv_pmos[ids] @n.xdac.xsc5.nsg13_lv_pmos[ids]
-+ @n.xdac.xsc4.nsg13_lv_pmos[ids] @n.xdac.xsc3.nsg13_lv_pmos[ids] @n.xdac.xsc2.nsg13_lv_pmos[ids]
-+ @n.xdac.xsc1.nsg13_lv_pmos[ids] @n.xdac.xsc0.nsg13_lv_pmos[ids]
++ i(vdac_comp)
 
 * frame 0 measures the offset of the held current at IIN = 510 nA
 stop when time > 22.49u
 tran 10n 90u 0 20n
 let n      = length(time) - 1
 let held   = @n.xmemory.xmm.nsg13_lv_nmos[ids][n] - @n.xmemory.xmjc.nsg13_lv_pmos[ids][n]
-let dac128 = @n.xdac.xsc7.nsg13_lv_pmos[ids][n]
+let dac128 = -i(vdac_comp)[n]
 let offset = held - 510n
 let centre = dac128 - offset
 echo "calibration held = $&held dac = $&dac128"
@@ -150,10 +150,7 @@ while k lt 7
   resume
   let n    = length(time) - 1
   let held = @n.xmemory.xmm.nsg13_lv_nmos[ids][n] - @n.xmemory.xmjc.nsg13_lv_pmos[ids][n]
-  let dac  = @n.xdac.xsc7.nsg13_lv_pmos[ids][n] + @n.xdac.xsc6.nsg13_lv_pmos[ids][n]
-  let dac  = dac + @n.xdac.xsc5.nsg13_lv_pmos[ids][n] + @n.xdac.xsc4.nsg13_lv_pmos[ids][n]
-  let dac  = dac + @n.xdac.xsc3.nsg13_lv_pmos[ids][n] + @n.xdac.xsc2.nsg13_lv_pmos[ids][n]
-  let dac  = dac + @n.xdac.xsc1.nsg13_lv_pmos[ids][n] + @n.xdac.xsc0.nsg13_lv_pmos[ids][n]
+  let dac  = -i(vdac_comp)[n]
   let diff_na = (held - dac) * 1e9
   let code = codes[k]
   let aim = aims[k]

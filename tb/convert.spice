@@ -5,6 +5,7 @@
 
 .param    period = 1u
 .csparam  period = 1u
+.csparam  step   = 0
 .include  tb/convert_common.inc
 
 .end

@@ -5,6 +5,7 @@
 
 .param    period = 0.5u
 .csparam  period = 0.5u
+.csparam  step   = 0
 .include  tb/convert_common.inc
 
 .end

@@ -1,19 +1,30 @@
 * ============================================================================
 * convert_common.inc  body of the convert benches
 * ============================================================================
-* The converter starts from its operating point with EN high, so the bias
-* is settled at t = 0, and the controller is the bench build with a 16-clock
-* wake-up; a start from standby did not run (doc/design_notes.rst, 4.1). The
-* control section finds the first frame edge from SAMPLE, then
-* steps IIN at every later frame edge: through the eight-point set, then from
-* full scale to 10.9 nA and to 0. Each result is read at the DRDY pulse of
-* the next frame. The including deck sets the clock period.
+* The converter starts in standby, whose operating point is unique at every
+* corner: EN low, the clock held low and the controller in reset. EN rises
+* at 2 us, and the clock starts once the bias has settled, so the start-up
+* costs few time points. The controller is the bench build with a 4-clock
+* wake-up. The control section finds the first frame edge from SAMPLE and
+* steps IIN at every later frame edge, through the eight-point set or,
+* with step = 1, from full scale to 10.9 nA and to 0. Each result is read
+* at the DRDY pulse of the next frame. The including deck sets the clock
+* period and step.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
 .include spice/csar_sar_cosim.spice
 .include spice/csar_adc.spice
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
+
+* The transient in standby stops with a time step too small at the slow
+* corner under reltol=1e-4; doc/design_notes.rst 4.5 gives the runs that
+* show the codes and the held current unchanged under 1e-3.
+.options reltol=1e-3
+
+.param   enable_at = 2u
+.param   clock_at  = 250u
+.csparam clock_at  = 250u
 
 * ----------------------------------------------------------------------------
 * Supplies and sources
@@ -25,14 +36,14 @@ Vddd     vddd       0 {vddd}
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T
-Iin      0          iin dc 10.9n
+Iin      0          iin dc 0
 Cin      iin        0 1p
 Rin      iin        0 10G
 
 * Clock and enable, 2 ns edges through 1 kOhm
-Vclock   clock_src  0 PULSE(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
+Vclock   clock_src  0 PULSE(0 {vddd} {clock_at+period/2} 2n 2n {period/2-2n} {period})
 Rclock   clock_src  clk 1k
-Venable  enable_src 0 {vddd}
+Venable  enable_src 0 PWL(0 0 {enable_at} 0 {enable_at+2n} {vddd})
 Renable  enable_src en 1k
 
 * ----------------------------------------------------------------------------
@@ -54,31 +65,45 @@ Cdrdy    drdy       0 20f
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) v(xadc.sample) v(vddd)
+save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) v(xadc.sample) v(vddd) v(vdda) v(xadc.vbp)
 let frame = 10 * period
 
-* inputs in nA, one a frame from frame 7, so the lines have settled from
-* the operating point under switching; group 1 is the eight-point set,
-* group 2 the frames right after full scale
-compose inputs values 10.9 1013.3 147.3 858.2 289.7 712.9 433.1 571.4 1013.3 10.9 1013.3 0
-compose groups values 1 1 1 1 1 1 1 1 0 2 0 2
+* inputs in nA, one a frame from the first whole frame; group 1 is the
+* eight-point set, group 2 the frames right after full scale, where the
+* cut frame at reset release converts the first input too
+if step eq 0
+  compose inputs values 10.9 1013.3 147.3 858.2 289.7 712.9 433.1 571.4
+  compose groups values 1 1 1 1 1 1 1 1
+else
+  compose inputs values 1013.3 10.9 1013.3 0
+  compose groups values 0 2 0 2
+end
 let frames = length(inputs)
-let first  = 7
+let value = inputs[0] * 1e-9
+alter Iin dc = $&value
 
-* first frame edge: the first rise of SAMPLE after one clock
-let probe = 1.5 * frame
-stop when time > $&probe
+* bias up before the clock starts, read as the gate line's drop below VDDA
+let clock_on = clock_at
+stop when time > $&clock_on
 tran 20n 1 0 50n
-let half = 0.5 * v(vddd)[0]
-let clock_on = period
-meas tran edge0 when v(xadc.sample)=$&half rise=1 from=$&clock_on
-let stop_time = 0
+let bias_on_mv = (v(vdda)[length(time) - 1] - v(xadc.vbp)[length(time) - 1]) * 1000
+echo "bias_on_mv = $&bias_on_mv"
 
-* IIN steps just after each frame edge
-let k = 0
+* first whole frame: SAMPLE is held high through reset, falls in the cut
+* frame after reset release and rises again at the first frame edge
+let probe = clock_at + 1.5 * frame
+delete all
+stop when time > $&probe
+resume
+let half = 0.5 * v(vddd)[0]
+meas tran edge0 when v(xadc.sample)=$&half rise=1 from=$&clock_on
+
+* IIN steps just after each frame edge; the first input is the source's
+* own value
+let k = 1
 while k lt frames
   delete all
-  let edge = edge0 + (first + k) * frame
+  let edge = edge0 + k * frame
   stop when time > $&edge
   resume
   let value = inputs[k] * 1e-9
@@ -88,7 +113,7 @@ end
 
 * run past the last result
 delete all
-let tstop = edge0 + (first + frames + 1) * frame + period
+let tstop = edge0 + (frames + 1) * frame + period
 stop when time > $&tstop
 resume
 
@@ -96,7 +121,7 @@ resume
 let late = 0
 let k = 0
 while k lt frames + 1
-  let edge = edge0 + (first + k) * frame
+  let edge = edge0 + k * frame
   let after = edge + 0.3 * period
   let before = edge - 0.3 * period
   meas tran sample_after  find v(xadc.sample) at=$&after
@@ -114,7 +139,7 @@ echo "frame_edges_missed = $&late"
 * results, read in cycle 0 of the next frame
 let k = 0
 while k lt frames
-  let at = edge0 + (first + k + 1) * frame + 0.5 * period
+  let at = edge0 + (k + 1) * frame + 0.5 * period
   meas tran d7 find v(dout7) at=$&at
   meas tran d6 find v(dout6) at=$&at
   meas tran d5 find v(dout5) at=$&at

@@ -4,7 +4,8 @@ csar dac_sweep  DC code sweep of csar_dac with csar_bias
 * ============================================================================
 * A DC sweep of the code, each point starting from the last, writes
 * dac_sweep.txt (sweep step, code, COMP current in nA) for tools/linearity.py,
-* which prints dnl_lsb and inl_lsb.
+* which prints dnl_lsb and inl_lsb. COMP is held at the comparator's trip
+* voltage and DUMP sits on its sink, as in the converter.
 
 .include spice/csar_dac.spice
 
@@ -17,13 +18,38 @@ csar dac_sweep  DC code sweep of csar_dac with csar_bias
 .option vntol=1e-5
 
 * ----------------------------------------------------------------------------
-* Supplies and held nodes
+* Supplies
 * ----------------------------------------------------------------------------
 VDDA   vdda   0      {vdd}
 VDDD   vddd   0      {vddd}
-VCOMP  comp   0      0.5
-VDUMP  dump   0      0.5
+VDDT   vddt   0      {vdd}
 VSNODE snode  0      0.5
+
+* ----------------------------------------------------------------------------
+* COMP at the comparator's trip voltage
+* ----------------------------------------------------------------------------
+* A copy of the comparator's first stage in reset, on its own supply so that
+* supply_na stays the DAC's and the bias's: MP1 with its input on its drain
+* and eight 32 nA loads on VBN. COMP follows its voltage through an ideal
+* buffer, and VCOMP reads the DAC current into COMP.
+XTP    trip   trip   vddt   vddt   sg13_lv_pmos w=0.5u l=0.5u
+XTN1   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN2   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN3   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN4   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN5   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN6   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN7   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+XTN8   trip   vbn    0      0      sg13_lv_nmos w=1u l=4u
+ECOMP  comp_e 0      trip   0      1
+VCOMP  comp   comp_e 0
+
+* ----------------------------------------------------------------------------
+* DUMP on its own sink
+* ----------------------------------------------------------------------------
+* The diode-connected NMOS of the comparator's dump sink, so DUMP moves with
+* the dump current as in the converter.
+XDS    dump   dump   0      0      sg13_lv_nmos w=2u l=1u
 
 * ----------------------------------------------------------------------------
 * Unit current of 4 nA with 1 pF and 1 TOhm
@@ -122,7 +148,11 @@ let vbnc_v = v(vbnc)[last]
 let drop7_v = v(vdda)[last] - v(xdac.bl7)[last]
 let drop0_v = v(vdda)[last] - v(xdac.bl0)[last]
 let supply_na = -i(vdda)[last] * 1e9
+let comp_v = v(comp)[last]
+let dump_full_v = v(dump)[last]
+let dump_zero_v = v(dump)[0]
 print full_scale_na gain_error_pct vbp_v vbpc_v vbn_v vbnc_v drop7_v drop0_v supply_na
+print comp_v dump_full_v dump_zero_v
 .endc
 
 .end

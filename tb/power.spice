@@ -3,16 +3,20 @@
 * power.spice  supply power at full-scale input
 * ============================================================================
 * The controller is its synthesised netlist of kit cells behind csar_power.
-* The converter starts from its operating point with EN high, so the bias
-* is settled at t = 0, and power is averaged over one whole frame, since
-* the gate netlist runs at about three minutes of CPU for each microsecond.
+* The converter starts in standby, EN rises at 2 us and the clock starts
+* once the bias has settled. Power is averaged over the first whole frame,
+* since the gate netlist costs about a minute of CPU for each clock.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
 .include build/csar_sar_gates.spice
 .include spice/csar_adc.spice
 
-.param period = 1u
+.param    period    = 1u
+.param    enable_at = 2u
+.param    clock_at  = 250u
+.csparam  period    = 1u
+.csparam  clock_at  = 250u
 
 * ----------------------------------------------------------------------------
 * Supplies and sources
@@ -25,9 +29,9 @@ Runit    iunit      0 1T
 Iin      0          iin 1020n
 Cin      iin        0 1p
 Rin      iin        0 10G
-Vclock   clock_src  0 PULSE(0 {vddd} 0.5u 2n 2n {period/2-2n} {period})
+Vclock   clock_src  0 PULSE(0 {vddd} {clock_at+period/2} 2n 2n {period/2-2n} {period})
 Rclock   clock_src  clk 1k
-Venable  enable_src 0 {vddd}
+Venable  enable_src 0 PWL(0 0 {enable_at} 0 {enable_at+2n} {vddd})
 Renable  enable_src en 1k
 
 * ----------------------------------------------------------------------------
@@ -48,17 +52,40 @@ Cdrdy    drdy       0 20f
 * Run and measurement
 * ----------------------------------------------------------------------------
 * The kit's flip-flops on a fed supply stop ngspice with a step too small at
-* clock edges under the default charge tolerance; a tighter one runs.
-.options abstol=1e-14 chgtol=1e-17 pivrel=0.1
+* clock edges under the default charge tolerance; tighter ones run. The
+* standby transient needs reltol=1e-3 at the slow corner, as in convert.
+.options reltol=1e-3 abstol=1e-13 chgtol=1e-16
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(vdda) v(vddd) v(dout7) v(dout0)
-tran 20n 15u 0 50n
-meas tran current_a avg i(vdda) from=5u to=15u
-meas tran current_d avg i(vddd) from=5u to=15u
-meas tran code_msb  find v(dout7) at=14.9u
-meas tran code_lsb  find v(dout0) at=14.9u
+save i(vdda) i(vddd) v(vdda) v(vddd) v(dout7) v(dout0) v(xadc.sample) v(xadc.vbp)
+let frame = 10 * period
+
+* bias up before the clock starts
+let clock_on = clock_at
+stop when time > $&clock_on
+tran 20n 1 0 50n
+let bias_on_mv = (v(vdda)[length(time) - 1] - v(xadc.vbp)[length(time) - 1]) * 1000
+echo "bias_on_mv = $&bias_on_mv"
+
+* one whole frame from the first frame edge, and the result it gives
+let probe = clock_at + 1.5 * frame
+delete all
+stop when time > $&probe
+resume
+let half = 0.5 * v(vddd)[0]
+meas tran edge0 when v(xadc.sample)=$&half rise=1 from=$&clock_on
+let tstop = edge0 + frame + period
+delete all
+stop when time > $&tstop
+resume
+let start = edge0
+let end = edge0 + frame
+let read = edge0 + frame + 0.5 * period
+meas tran current_a avg i(vdda) from=$&start to=$&end
+meas tran current_d avg i(vddd) from=$&start to=$&end
+meas tran code_msb  find v(dout7) at=$&read
+meas tran code_lsb  find v(dout0) at=$&read
 let power_uw = -(current_a * v(vdda)[0] + current_d * v(vddd)[0]) * 1e6
 let analog_uw = -current_a * v(vdda)[0] * 1e6
 let logic_uw  = -current_d * v(vddd)[0] * 1e6

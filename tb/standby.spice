@@ -19,7 +19,7 @@ Vddd     vddd       0 {vddd}
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T
-Iin      0          iin PWL(0 0 200u 0 201u 1020n)
+Iin      0          iin PWL(0 0 100u 0 101u 1020n)
 Cin      iin        0 1p
 Rin      iin        0 10G
 Vclock   clock_src  0 0
@@ -47,12 +47,12 @@ Cdrdy    drdy       0 20f
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd) v(iin)
-tran 1u 400u 0 2u
-meas tran zero_a avg i(vdda) from=150u to=200u
-meas tran zero_d avg i(vddd) from=150u to=200u
-meas tran full_a avg i(vdda) from=350u to=400u
-meas tran full_d avg i(vddd) from=350u to=400u
-meas tran pin_full_v avg v(iin) from=350u to=400u
+tran 1u 200u 0 2u
+meas tran zero_a avg i(vdda) from=60u to=100u
+meas tran zero_d avg i(vddd) from=60u to=100u
+meas tran full_a avg i(vdda) from=160u to=200u
+meas tran full_d avg i(vddd) from=160u to=200u
+meas tran pin_full_v avg v(iin) from=160u to=200u
 let zero_nw  = -(zero_a * v(vdda)[0] + zero_d * v(vddd)[0]) * 1e9
 let full_nw  = -(full_a * v(vdda)[0] + full_d * v(vddd)[0]) * 1e9
 let power_nw = zero_nw

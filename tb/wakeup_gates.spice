@@ -3,16 +3,18 @@
 * wakeup_gates.spice  reset release on the gate netlist
 * ============================================================================
 * The synthesised netlist of csar_sar runs on VDDL behind csar_power, all as
-* transistors, from EN rising to the third frame. RSTN must rise only once
-* VDDL is up, the frames must then start every ten clocks, and DRDY must
-* stay low. The 1024-clock count itself is run in tb/wakeup.spice, since
-* ngspice takes seconds for each clock of this netlist.
+* transistors, from EN rising to four clocks after reset release. RSTN must
+* rise only once VDDL is up, and DRDY must stay low. The 1024-clock count and
+* the frame length run on the RTL and on this netlist in Icarus
+* (tb/wakeup_count.sv), since ngspice takes about a minute of CPU for each
+* clock here.
 
 .include build/kit_cells.spice
 .include build/csar_sar_gates.spice
 
-.param period    = 1u
-.param enable_at = 2.2u
+.param period    = 0.5u
+.param enable_at = 0.5u
+.csparam period = 0.5u
 
 * ----------------------------------------------------------------------------
 * Supply and stimulus
@@ -47,26 +49,25 @@ Xcontroller clk rstn dec
 * Run and measurements
 * ----------------------------------------------------------------------------
 * The kit's flip-flops on a fed supply stop ngspice with a step too small at
-* clock edges under the default charge tolerance; a tighter one runs.
-.options abstol=1e-14 chgtol=1e-17 pivrel=0.1
+* clock edges under the default charge tolerances; tighter ones run. The
+* clock runs at 2 MHz, the converter's fastest, since the sequence is
+* counted in clocks.
+.options abstol=1e-13 chgtol=1e-16 pivrel=0.1
 
 .control
+set num_threads=1
 save v(vddd) v(vddl) v(rstn) v(sample) v(drdy)
-tran 10n 26u 0 50n
+tran 10n 3.5u 0 50n
 let half = 0.5 * v(vddd)[0]
 let up   = 0.9 * v(vddd)[0]
 meas tran vddl_up     when v(vddl)=$&up rise=1
 meas tran release     when v(rstn)=$&half rise=1
-meas tran sample_1    when v(sample)=$&half rise=2
-meas tran sample_2    when v(sample)=$&half rise=3
-meas tran drdy_peak   max v(drdy) from=$&release to=26u
+meas tran drdy_peak   max v(drdy) from=$&release to=3.5u
 let release_early   = release lt vddl_up
-let frame_error_ns  = (abs(sample_2 - sample_1 - 10 * 1u)) * 1e9
 let drdy_early      = drdy_peak gt half
-let release_delay_clocks = (release - vddl_up) / 1u
+let release_delay_clocks = (release - vddl_up) / period
 echo "release_before_supply = $&release_early"
 echo "release_delay_clocks = $&release_delay_clocks"
-echo "frame_period_error_ns = $&frame_error_ns"
 echo "drdy_before_wakeup = $&drdy_early"
 .endc
 

@@ -13,12 +13,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import codes  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "convert_run.log"
+CASE      = ROOT / "tests" / "cases" / "convert_run.log"
+STEP_CASE = ROOT / "tests" / "cases" / "convert_step_run.log"
 
 
-def run(path):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "codes.py"), str(path)],
-                          capture_output=True, text=True)
+def run(path, group="eight"):
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "codes.py"), "--group", group,
+                           str(path)], capture_output=True, text=True)
 
 
 # ----------------------------------------------------------------------------
@@ -36,23 +37,28 @@ def test_ideal_codes():
 def test_case_file():
     result = run(CASE)
     assert result.returncode == 0, result.stderr
-    assert "code_error_lsb = 1" in result.stdout
-    assert "step_error_lsb = 2" in result.stdout
+    assert result.stdout.strip() == "code_error_lsb = 1"
+
+
+def test_step_case_file():
+    result = run(STEP_CASE, "step")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "step_error_lsb = 2"
 
 
 def test_error_sign_is_ignored():
-    low = [("eight", 147.3, 35)] + [("eight", 0.0, 0)] * 7 + [("step", 0.0, 0)] * 2
-    high = [("eight", 147.3, 39)] + [("eight", 0.0, 0)] * 7 + [("step", 0.0, 0)] * 2
-    assert codes.worst_errors(low)["eight"] == 2
-    assert codes.worst_errors(high)["eight"] == 2
+    low = [("eight", 147.3, 35)] + [("eight", 0.0, 0)] * 7
+    high = [("eight", 147.3, 39)] + [("eight", 0.0, 0)] * 7
+    assert codes.worst_error(low, "eight") == 2
+    assert codes.worst_error(high, "eight") == 2
 
 
 def test_worst_in_both_orders():
-    rest = [("eight", 0.0, 0)] * 6 + [("step", 0.0, 0)] * 2
+    rest = [("eight", 0.0, 0)] * 6
     first = [("eight", 400.0, 101), ("eight", 800.0, 203)] + rest
     second = [("eight", 800.0, 203), ("eight", 400.0, 101)] + rest
-    assert codes.worst_errors(first)["eight"] == 3
-    assert codes.worst_errors(second)["eight"] == 3
+    assert codes.worst_error(first, "eight") == 3
+    assert codes.worst_error(second, "eight") == 3
 
 
 # ----------------------------------------------------------------------------
@@ -86,4 +92,9 @@ def test_empty_log_fails(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("")
     with pytest.raises(codes.CodeError):
-        codes.worst_errors(codes.parse(path.read_text().splitlines()))
+        codes.worst_error(codes.parse(path.read_text().splitlines()), "eight")
+
+
+def test_other_group_fails():
+    assert run(STEP_CASE, "eight").returncode != 0
+    assert run(CASE, "step").returncode != 0

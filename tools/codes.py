@@ -7,9 +7,12 @@ error of each group of frames, as "NAME = VALUE" lines for the sign-off.
 
 A frame line looks like
     frame group=eight iin_na=147.3 code=37 drdy=1
-The ideal code is round(Iin / 4 nA), clipped to 0 and 255.
+The ideal code is round(Iin / 4 nA), clipped to 0 and 255. The group that
+the deck must give is named on the command line (--group eight or step);
+a frame of any other group, or the wrong count, fails.
 """
 
+import argparse
 import math
 import os
 import re
@@ -56,31 +59,33 @@ def parse(lines):
     return frames
 
 
-def worst_errors(frames):
-    errors = {}
-    for group, iin_na, code in frames:
-        if group not in FIGURES:
-            raise CodeError(f"unknown frame group {group}")
-        error = abs(code - ideal_code(iin_na))
-        errors[group] = max(errors.get(group, 0), error)
-    for group, count in COUNTS.items():
-        found = sum(1 for frame in frames if frame[0] == group)
-        if found != count:
-            raise CodeError(f"{found} frames of group {group}, expected {count}")
-    return errors
+def worst_error(frames, group):
+    if group not in FIGURES:
+        raise CodeError(f"unknown frame group {group}")
+    worst = 0
+    for frame_group, iin_na, code in frames:
+        if frame_group != group:
+            raise CodeError(f"frame of group {frame_group} where only {group} is expected")
+        worst = max(worst, abs(code - ideal_code(iin_na)))
+    if len(frames) != COUNTS[group]:
+        raise CodeError(f"{len(frames)} frames of group {group}, expected {COUNTS[group]}")
+    return worst
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    parser = argparse.ArgumentParser(description="worst code error of a convert run")
+    parser.add_argument("--group", required=True, choices=sorted(FIGURES))
+    parser.add_argument("log", nargs="?",
+                        default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
+    args = parser.parse_args(argv[1:])
     try:
-        with open(path) as log:
+        with open(args.log) as log:
             frames = parse(log)
-        errors = worst_errors(frames)
-    except (OSError, CodeError) as error:
-        print(f"codes.py: {error}", file=sys.stderr)
+        error = worst_error(frames, args.group)
+    except (OSError, CodeError) as failure:
+        print(f"codes.py: {failure}", file=sys.stderr)
         return 1
-    for group, figure in FIGURES.items():
-        print(f"{figure} = {errors[group]}")
+    print(f"{FIGURES[args.group]} = {error}")
     return 0
 
 

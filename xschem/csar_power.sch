@@ -132,19 +132,22 @@ C {lab_pin.sym} -310 -750 2 0 {name=l26 sig_type=std_logic lab=sync2_n}
 C {sg13g2_stdcells/sg13g2_buf_2.sym} -150 -750 0 0 {name=Xreset VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -190 -750 0 0 {name=l27 sig_type=std_logic lab=sync2}
 C {lab_pin.sym} -110 -750 2 0 {name=l28 sig_type=std_logic lab=RSTN}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 50 -750 0 0 {name=Xreset_inverse VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 10 -750 0 0 {name=l200 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} 90 -750 2 0 {name=l201 sig_type=std_logic lab=RESET}
 T {Output clamps} -1100 -550 0 0 0.5 0.5 {}
-T {Always-on AND gates hold every output at 0 while RSTN is low.} -1100 -530 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 -450 0 0 {name=Xclamp_sample VDD=VDDD VSS=VSS prefix=sg13g2_ }
+T {Always-on gates hold every output at its reset level while RSTN is low: SAMPLE, RST and BN high, the rest low, so the DAC steers into DUMP and the memory tracks IIN while the bias settles.} -1100 -530 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -1000 -450 0 0 {name=Xclamp_sample VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -1060 -470 0 0 {name=l29 sig_type=std_logic lab=SAMPLE_L}
-C {lab_pin.sym} -1060 -430 0 0 {name=l30 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -1060 -430 0 0 {name=l30 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -940 -450 2 0 {name=l31 sig_type=std_logic lab=SAMPLE}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 -350 0 0 {name=Xclamp_conv VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -1060 -370 0 0 {name=l32 sig_type=std_logic lab=CONV_L}
 C {lab_pin.sym} -1060 -330 0 0 {name=l33 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} -940 -350 2 0 {name=l34 sig_type=std_logic lab=CONV}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 -250 0 0 {name=Xclamp_rst VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -1000 -250 0 0 {name=Xclamp_rst VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -1060 -270 0 0 {name=l35 sig_type=std_logic lab=RST_L}
-C {lab_pin.sym} -1060 -230 0 0 {name=l36 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -1060 -230 0 0 {name=l36 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -940 -250 2 0 {name=l37 sig_type=std_logic lab=RST}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 -150 0 0 {name=Xclamp_b7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -1060 -170 0 0 {name=l38 sig_type=std_logic lab=B_L7}
@@ -178,37 +181,37 @@ C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 -150 0 0 {name=Xclamp_b0 VDD=VDDD VSS
 C {lab_pin.sym} -610 -170 0 0 {name=l59 sig_type=std_logic lab=B_L0}
 C {lab_pin.sym} -610 -130 0 0 {name=l60 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} -490 -150 2 0 {name=l61 sig_type=std_logic lab=B0}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 -50 0 0 {name=Xclamp_bn7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -550 -50 0 0 {name=Xclamp_bn7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -610 -70 0 0 {name=l62 sig_type=std_logic lab=BN_L7}
-C {lab_pin.sym} -610 -30 0 0 {name=l63 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -610 -30 0 0 {name=l63 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -490 -50 2 0 {name=l64 sig_type=std_logic lab=BN7}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 50 0 0 {name=Xclamp_bn6 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -550 50 0 0 {name=Xclamp_bn6 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -610 30 0 0 {name=l65 sig_type=std_logic lab=BN_L6}
-C {lab_pin.sym} -610 70 0 0 {name=l66 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -610 70 0 0 {name=l66 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -490 50 2 0 {name=l67 sig_type=std_logic lab=BN6}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 150 0 0 {name=Xclamp_bn5 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -550 150 0 0 {name=Xclamp_bn5 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -610 130 0 0 {name=l68 sig_type=std_logic lab=BN_L5}
-C {lab_pin.sym} -610 170 0 0 {name=l69 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -610 170 0 0 {name=l69 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -490 150 2 0 {name=l70 sig_type=std_logic lab=BN5}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 -450 0 0 {name=Xclamp_bn4 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -450 0 0 {name=Xclamp_bn4 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 -470 0 0 {name=l71 sig_type=std_logic lab=BN_L4}
-C {lab_pin.sym} -160 -430 0 0 {name=l72 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -160 -430 0 0 {name=l72 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -40 -450 2 0 {name=l73 sig_type=std_logic lab=BN4}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 -350 0 0 {name=Xclamp_bn3 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -350 0 0 {name=Xclamp_bn3 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 -370 0 0 {name=l74 sig_type=std_logic lab=BN_L3}
-C {lab_pin.sym} -160 -330 0 0 {name=l75 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -160 -330 0 0 {name=l75 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -40 -350 2 0 {name=l76 sig_type=std_logic lab=BN3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 -250 0 0 {name=Xclamp_bn2 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -250 0 0 {name=Xclamp_bn2 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 -270 0 0 {name=l77 sig_type=std_logic lab=BN_L2}
-C {lab_pin.sym} -160 -230 0 0 {name=l78 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -160 -230 0 0 {name=l78 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -40 -250 2 0 {name=l79 sig_type=std_logic lab=BN2}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 -150 0 0 {name=Xclamp_bn1 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -150 0 0 {name=Xclamp_bn1 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 -170 0 0 {name=l80 sig_type=std_logic lab=BN_L1}
-C {lab_pin.sym} -160 -130 0 0 {name=l81 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -160 -130 0 0 {name=l81 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -40 -150 2 0 {name=l82 sig_type=std_logic lab=BN1}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 -50 0 0 {name=Xclamp_bn0 VDD=VDDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -50 0 0 {name=Xclamp_bn0 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 -70 0 0 {name=l83 sig_type=std_logic lab=BN_L0}
-C {lab_pin.sym} -160 -30 0 0 {name=l84 sig_type=std_logic lab=RSTN}
+C {lab_pin.sym} -160 -30 0 0 {name=l84 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -40 -50 2 0 {name=l85 sig_type=std_logic lab=BN0}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 50 0 0 {name=Xclamp_dout7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 30 0 0 {name=l86 sig_type=std_logic lab=DOUT_L7}
