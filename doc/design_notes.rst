@@ -140,11 +140,22 @@ Started in standby at the slow corner, the transient stopped within 70 ps
 with a time step too small on the VDDD or VDDA branch, under the project's
 reltol=1e-4, while no node moved by more than a picovolt. Every device is
 then in deep subthreshold and the gate lines carry about 80 pF, so the
-solver's noise on them swamps the branch currents. A smaller gmin, a
-tighter vntol, trapezoidal integration and xtrtol=7 each moved the stop
-but did not remove it. reltol=1e-3 ran through at every corner, and the
-whole-converter decks set it. Section 4.6 gives the runs that show the
-codes and the held current unchanged by it.
+solver's noise swamps the supply sources' branch currents, which must
+converge to abstol. A smaller gmin, a tighter vntol, trapezoidal
+integration and xtrtol=7 each moved the stop but did not remove it.
+reltol=1e-3 ran through in some runs and not in others: the eight-point
+deck at slow with 10.9 nA at the pin stopped at 16 ns after 14 minutes of
+CPU, while the same deck with 1013.3 nA ran through.
+
+The whole-converter decks that measure no supply current now feed VDDA and
+VDDD as Norton sources behind 10 Ohm, a real supply's impedance, which
+leaves no branch current to converge. With reltol=1e-3 the start at slow
+then ran 30 us in 41 s of CPU, where abstol=1e-11 with vntol=1e-5 took
+81 s and four other settings had not passed 1 us after 90 s. Under the
+same start at tt and slow, the held current read as sample_hold reads it
+agreed within 0.01 nA over five frames between reltol=1e-4 and 1e-3 (a
+full-scale input, the slow corner started from its operating point with
+EN high, which reltol=1e-4 needs there).
 
 4.6 Cost of the whole-converter benches
 ---------------------------------------

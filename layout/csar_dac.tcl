@@ -189,14 +189,21 @@ for {set r 0} {$r < $ROWS} {incr r} {
     }
 }
 
-# gates, one poly column each, contacted at the top
+# gates, one poly column each, contacted at the top: on VBP, but for the
+# two dummy columns at the ends, whose gates go to VDDA to keep their load
+# off VBP
 set poly_top [expr {$ARRAY_Y + 0.38}]
 set contact_y [expr {$ARRAY_Y + 0.23}]
+set tie_top [expr {$ARRAY_Y + 0.68}]
 for {set c 0} {$c < $COLUMNS} {incr c} {
     set g [gate_left $c]
     rect poly $g -0.18 [expr {$g + $L}] $poly_top
     rect pc [expr {$g + 0.35}] [expr {$contact_y - 0.08}] [expr {$g + $L - 0.35}] [expr {$contact_y + 0.08}]
     rect m1 [expr {$g + 0.30}] [expr {$contact_y - 0.13}] [expr {$g + $L - 0.30}] [expr {$contact_y + 0.13}]
+    if {$c == 0 || $c == $COLUMNS - 1} {
+        rect m1 [expr {$g + 7.7}] $contact_y [expr {$g + 8.3}] [expr {$tie_top + 0.15}]
+        continue
+    }
     for {set x [expr {$g + 1.0}]} {$x < $g + $L - 0.8} {set x [expr {$x + 2.0}]} {
         via via1 $x $contact_y
     }
@@ -205,7 +212,6 @@ rect m2 -0.2 [expr {$contact_y - 0.2}] [expr {$ARRAY_X + 0.2}] [expr {$contact_y
 label_on VBP m2 [expr {$ARRAY_X / 2.0}] $contact_y
 
 # VDDA well ties above and below, joined by each island's source line
-set tie_top [expr {$ARRAY_Y + 0.68}]
 foreach y0 [list -0.75 $tie_top] {
     rect nsd -0.2 $y0 [expr {$ARRAY_X + 0.2}] [expr {$y0 + 0.3}]
     rect nsc 0.0 [expr {$y0 + 0.07}] $ARRAY_X [expr {$y0 + 0.23}]

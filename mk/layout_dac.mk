@@ -10,14 +10,23 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set)
 endif
 
-DAC_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+DAC_KIT     := $(PDK_ROOT)/ihp-sg13g2
+DAC_MAGICRC := $(DAC_KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+DAC_GDS     := build/layout/csar_dac.gds
+DAC_PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout_dac
-layout_dac: build/layout/csar_dac.gds
+layout_dac: $(DAC_GDS)
 
+# ----------------------------------------------------------------------------
+# Magic
+# ----------------------------------------------------------------------------
 # Magic exits 0 after a Tcl error in batch mode, hence the test for the
 # script's last line.
-build/layout/csar_dac.gds: layout/csar_dac.tcl layout/csar_dac_map.txt
+$(DAC_GDS): layout/csar_dac.tcl layout/csar_dac_map.txt
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(DAC_MAGICRC) layout/csar_dac.tcl \
@@ -25,3 +34,28 @@ build/layout/csar_dac.gds: layout/csar_dac.tcl layout/csar_dac_map.txt
 	@grep '^centroid\|^array\|^block' build/layout/csar_dac.log || true
 	@grep -q '^wrote $@' build/layout/csar_dac.log && test -f $@ \
 	  || { tail -20 build/layout/csar_dac.log; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Picture for the documents
+# ----------------------------------------------------------------------------
+# Run by hand after a change of the layout; doc/csar_dac_layout.png is
+# committed.
+DAC_PNG := doc/csar_dac_layout.png
+DAC_LYP := $(DAC_KIT)/libs.tech/klayout/tech/sg13g2.lyp
+
+define DAC_PICTURE
+import sys
+import klayout.lay as lay
+gds, lyp, png = sys.argv[1:4]
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1600, 320)
+endef
+export DAC_PICTURE
+
+.PHONY: layout_dac_png
+layout_dac_png: $(DAC_GDS)
+	$(DAC_PYTHON) -c "$$DAC_PICTURE" $(DAC_GDS) $(DAC_LYP) $(DAC_PNG)

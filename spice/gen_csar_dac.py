@@ -7,9 +7,9 @@
 #
 # The units follow the bit map that the layout script draws from, one
 # instance for each position of a bit, named by its row (from the bottom)
-# and column (from the left). The dummies are drawn with their gates on the
-# VBP poly of their columns and their drains on VDDA, so they are typed out
-# too: they carry no current but load VBP.
+# and column (from the left). The dummies are typed out too, drains and
+# sources on VDDA: those inside the two end columns share a VBP poly column
+# with units and load VBP, while the end columns' gates are on VDDA.
 
 import pathlib
 import sys
@@ -111,8 +111,12 @@ def netlist(units, dummies):
         out += [f"XU{k}_R{row:02d}C{column:02d} BL{k} VBP VDDA csar_dac_unit"
                 for (row, column), bit in sorted(units.items()) if bit == k]
 
+    # A dummy shares its column's poly. The two end columns hold dummies only,
+    # and their gates are on VDDA; the others' are on VBP.
+    last = max(column for _, column in [*units, *dummies])
     out += ["", "* dummies, drain and source on VDDA"]
-    out += [f"XDUMMY_R{row:02d}C{column:02d} VDDA VBP VDDA csar_dac_unit" for row, column in dummies]
+    out += [f"XDUMMY_R{row:02d}C{column:02d} VDDA {'VDDA' if column in (0, last) else 'VBP'} VDDA csar_dac_unit"
+            for row, column in dummies]
 
     # Two units in series would leave a node between them that floats in
     # standby, is coupled above VDDA when VBP rises, and stops the simulator.

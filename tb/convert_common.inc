@@ -29,8 +29,15 @@
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------
-Vdda     vdda       0 {vdd}
-Vddd     vddd       0 {vddd}
+* Supplies behind 10 Ohm, as Norton sources, with 100 pF of decoupling. With
+* ideal voltage sources the standby transient at the slow corner stops on
+* the supply branch currents (doc/design_notes.rst 4.5).
+Idda     0          vdda {vdd/10}
+Rdda     vdda       0    10
+Cdda     vdda       0    100p
+Iddd     0          vddd {vddd/10}
+Rddd     vddd       0    10
+Cddd     vddd       0    100p
 
 * IUNIT from a cascoded reference, IIN from the sensor
 Iunit    0          iunit 4n

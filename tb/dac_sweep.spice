@@ -72,46 +72,49 @@ XCONV  conv   conv_a vddd   0   sg13g2_buf_1
 * Codes
 * ----------------------------------------------------------------------------
 * The sweep steps through the codes in Gray order, so that each step moves
-* one switch pair. A step that moves several stops Newton and falls back to
-* gmin stepping, several times slower. B and BN come through 1 kOhm without
-* kit buffers. A buffer that flips in one DC step stops Newton at nearly
-* every step once mismatch is on, and at DC a buffer is only a 0 or VDDD
-* level behind about 1 kOhm. CODE is the code as a voltage.
+* one switch pair, and takes a half step between codes in which the moving
+* pair has both sides on. With DUMP on its sink rather than a source, a pair
+* that swaps sides in one DC step sends Newton to NaN and back to gmin
+* stepping at most steps; made before broken, no step needs it. Only the
+* whole steps are kept. B and BN come through 1 kOhm without kit buffers. A
+* buffer that flips in one DC step stops Newton at nearly every step once
+* mismatch is on, and at DC a buffer is only a 0 or VDDD level behind about
+* 1 kOhm. CODE is the code as a voltage, valid at whole steps.
 .func graybit(s, w) = floor(s / w + 1e-3) + floor(s / (2 * w) + 1e-3)
 +                     - 2 * floor((floor(s / w + 1e-3) + floor(s / (2 * w) + 1e-3)) / 2 + 1e-3)
 
 VSTEP  step   0      0
-BB7    b7_s   0      V = {vddd} * graybit(V(step), 128)
+BB7    b7_s   0      V = {vddd} * max(graybit(V(step), 128), graybit(V(step) + 0.5, 128))
 RB7    b7_s   b7     1k
-BB6    b6_s   0      V = {vddd} * graybit(V(step), 64)
+BB6    b6_s   0      V = {vddd} * max(graybit(V(step), 64), graybit(V(step) + 0.5, 64))
 RB6    b6_s   b6     1k
-BB5    b5_s   0      V = {vddd} * graybit(V(step), 32)
+BB5    b5_s   0      V = {vddd} * max(graybit(V(step), 32), graybit(V(step) + 0.5, 32))
 RB5    b5_s   b5     1k
-BB4    b4_s   0      V = {vddd} * graybit(V(step), 16)
+BB4    b4_s   0      V = {vddd} * max(graybit(V(step), 16), graybit(V(step) + 0.5, 16))
 RB4    b4_s   b4     1k
-BB3    b3_s   0      V = {vddd} * graybit(V(step), 8)
+BB3    b3_s   0      V = {vddd} * max(graybit(V(step), 8), graybit(V(step) + 0.5, 8))
 RB3    b3_s   b3     1k
-BB2    b2_s   0      V = {vddd} * graybit(V(step), 4)
+BB2    b2_s   0      V = {vddd} * max(graybit(V(step), 4), graybit(V(step) + 0.5, 4))
 RB2    b2_s   b2     1k
-BB1    b1_s   0      V = {vddd} * graybit(V(step), 2)
+BB1    b1_s   0      V = {vddd} * max(graybit(V(step), 2), graybit(V(step) + 0.5, 2))
 RB1    b1_s   b1     1k
-BB0    b0_s   0      V = {vddd} * graybit(V(step), 1)
+BB0    b0_s   0      V = {vddd} * max(graybit(V(step), 1), graybit(V(step) + 0.5, 1))
 RB0    b0_s   b0     1k
-BBN7   bn7_s  0      V = {vddd} - V(b7_s)
+BBN7   bn7_s  0      V = {vddd} * max(1 - graybit(V(step), 128), 1 - graybit(V(step) + 0.5, 128))
 RBN7   bn7_s  bn7    1k
-BBN6   bn6_s  0      V = {vddd} - V(b6_s)
+BBN6   bn6_s  0      V = {vddd} * max(1 - graybit(V(step), 64), 1 - graybit(V(step) + 0.5, 64))
 RBN6   bn6_s  bn6    1k
-BBN5   bn5_s  0      V = {vddd} - V(b5_s)
+BBN5   bn5_s  0      V = {vddd} * max(1 - graybit(V(step), 32), 1 - graybit(V(step) + 0.5, 32))
 RBN5   bn5_s  bn5    1k
-BBN4   bn4_s  0      V = {vddd} - V(b4_s)
+BBN4   bn4_s  0      V = {vddd} * max(1 - graybit(V(step), 16), 1 - graybit(V(step) + 0.5, 16))
 RBN4   bn4_s  bn4    1k
-BBN3   bn3_s  0      V = {vddd} - V(b3_s)
+BBN3   bn3_s  0      V = {vddd} * max(1 - graybit(V(step), 8), 1 - graybit(V(step) + 0.5, 8))
 RBN3   bn3_s  bn3    1k
-BBN2   bn2_s  0      V = {vddd} - V(b2_s)
+BBN2   bn2_s  0      V = {vddd} * max(1 - graybit(V(step), 4), 1 - graybit(V(step) + 0.5, 4))
 RBN2   bn2_s  bn2    1k
-BBN1   bn1_s  0      V = {vddd} - V(b1_s)
+BBN1   bn1_s  0      V = {vddd} * max(1 - graybit(V(step), 2), 1 - graybit(V(step) + 0.5, 2))
 RBN1   bn1_s  bn1    1k
-BBN0   bn0_s  0      V = {vddd} - V(b0_s)
+BBN0   bn0_s  0      V = {vddd} * max(1 - graybit(V(step), 1), 1 - graybit(V(step) + 0.5, 1))
 RBN0   bn0_s  bn0    1k
 BCODE  code   0      V = (128 * V(b7_s) + 64 * V(b6_s) + 32 * V(b5_s) + 16 * V(b4_s)
 +      + 8 * V(b3_s) + 4 * V(b2_s) + 2 * V(b1_s) + V(b0_s)) / {vddd}
@@ -128,18 +131,31 @@ XDAC   vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-dc vstep 0 255 1
-let icomp = i(vcomp) * 1e9
-let code = v(code)
-set wr_singlescale
-wrdata dac_sweep.txt code icomp
+dc vstep 0 255 0.5
+let icomp_all = i(vcomp) * 1e9
 
-* full scale, at Gray step 170
-let last = 170
-if abs(code[last] - 255) > 0.01
+* whole steps only
+let steps = 256
+let sweep_step = vector(steps)
+let sweep_code = vector(steps)
+let sweep_icomp = vector(steps)
+let index = 0
+while index < steps
+  let sweep_step[index] = v(step)[2 * index]
+  let sweep_code[index] = v(code)[2 * index]
+  let sweep_icomp[index] = icomp_all[2 * index]
+  let index = index + 1
+end
+setscale sweep_step
+set wr_singlescale
+wrdata dac_sweep.txt sweep_code sweep_icomp
+
+* full scale, at Gray step 170, point 340 of the whole sweep
+let last = 340
+if abs(v(code)[last] - 255) > 0.01
   echo "Error: step 170 is not code 255"
 end
-let full_scale_na = icomp[last]
+let full_scale_na = icomp_all[last]
 let gain_error_pct = 100 * (full_scale_na / (255 * 4) - 1)
 let vbp_v = v(vbp)[last]
 let vbpc_v = v(vbpc)[last]

@@ -54,7 +54,7 @@ Cdrdy    drdy       0 20f
 * The kit's flip-flops on a fed supply stop ngspice with a step too small at
 * clock edges under the default charge tolerance; tighter ones run. The
 * standby transient needs reltol=1e-3 at the slow corner, as in convert.
-.options reltol=1e-3 abstol=1e-13 chgtol=1e-16
+.options abstol=1e-14 chgtol=1e-17
 
 .control
 set num_threads=1

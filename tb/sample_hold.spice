@@ -5,7 +5,10 @@
 * The whole converter converts a full-scale input, so COMP makes its real
 * excursions while the memory holds. The clock runs at 800 kHz here, so the
 * hold from SAMPLE falling to the last reset of the frame lasts 10.6 us.
-* tools/hold_error.py reads the memory device's current from the table.
+* The converter starts in standby, EN rises at 2 us and the clock starts
+* once the bias has settled. The table begins two frames after the clock
+* starts, past the frame cut by reset release. tools/hold_error.py reads the
+* memory device's current, its drain and its saturation voltage from it.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
@@ -13,22 +16,35 @@
 .include spice/csar_adc.spice
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
 
-.param period = 1.25u
+* The transient in standby stops with a time step too small at the slow
+* corner under reltol=1e-4, as in the convert benches.
+.options reltol=1e-3
+
+.param    period    = 1.25u
+.param    enable_at = 2u
+.param    clock_at  = 250u
+.csparam  period    = 1.25u
+.csparam  clock_at  = 250u
 
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------
-Vdda     vdda       0 {vdd}
-Vddd     vddd       0 {vddd}
+* Supplies behind 10 Ohm with 100 pF, as in the convert benches
+Idda     0          vdda {vdd/10}
+Rdda     vdda       0    10
+Cdda     vdda       0    100p
+Iddd     0          vddd {vddd/10}
+Rddd     vddd       0    10
+Cddd     vddd       0    100p
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T
 Iin      0          iin 1020n
 Cin      iin        0 1p
 Rin      iin        0 10G
-Vclock   clock_src  0 PULSE(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
+Vclock   clock_src  0 PULSE(0 {vddd} {clock_at+period/2} 2n 2n {period/2-2n} {period})
 Rclock   clock_src  clk 1k
-Venable  enable_src 0 {vddd}
+Venable  enable_src 0 PWL(0 0 {enable_at} 0 {enable_at+2n} {vddd})
 Renable  enable_src en 1k
 
 * ----------------------------------------------------------------------------
@@ -48,20 +64,29 @@ Cdrdy    drdy       0 20f
 * ----------------------------------------------------------------------------
 * Run and table
 * ----------------------------------------------------------------------------
-* The converter starts from its operating point with EN high, so the bias
-* is settled at t = 0; the table starts at 2 us and the first whole hold in
-* it is read.
+* The table covers two and a half frames from its start, so it holds one
+* whole hold with the SAMPLE edges on either side.
 .control
 set num_threads=1
-save @n.xadc.xmemory.xmm.nsg13_lv_nmos[ids] v(xadc.xmemory.d) v(xadc.sample) v(xadc.rst) v(vddd)
-tran 10n 45u 2u 50n
+save @n.xadc.xmemory.xmm.nsg13_lv_nmos[ids] @n.xadc.xmemory.xmm.nsg13_lv_nmos[vdss]
++ v(xadc.xmemory.d) v(xadc.sample) v(xadc.rst) v(vddd) v(vdda) v(xadc.vbp)
+let frame    = 10 * period
+let table_at = clock_at + 2 * frame
+let stop_at  = table_at + 2.5 * frame
+tran 10n $&stop_at $&table_at 50n
+
+* bias up while it converts, read as the gate line's drop below VDDA
+let bias_on_mv = (v(vdda)[0] - v(xadc.vbp)[0]) * 1000
+echo "bias_on_mv = $&bias_on_mv"
+
 let ids    = @n.xadc.xmemory.xmm.nsg13_lv_nmos[ids]
+let vdsat  = @n.xadc.xmemory.xmm.nsg13_lv_nmos[vdss]
 let vd     = v(xadc.xmemory.d)
 let sample = v(xadc.sample)
 let rst    = v(xadc.rst)
 set wr_singlescale
 set wr_vecnames
-wrdata sample_hold.txt ids vd sample rst vddd
+wrdata sample_hold.txt ids vd vdsat sample rst vddd
 .endc
 
 .end

@@ -12,9 +12,11 @@ SCRIPT = ROOT / "tools" / "hold_error.py"
 STEP = 10e-9
 
 
-def table(path, held_after, vd_after=0.3, columns=("ids", "vd", "sample", "rst", "vddd")):
+def table(path, held_after, vd_after=0.3, vdsat=lambda t: 0.2,
+          columns=("ids", "vd", "vdsat", "sample", "rst", "vddd")):
     """SAMPLE high to 1.5 us, RST high in the first half of each 1 us cycle
-    from 2 us, and the memory current set by held_after(t) after 1.5 us."""
+    from 2 us, the memory current set by held_after(t) after 1.5 us and
+    the saturation voltage by vdsat(t)."""
     rows = [" ".join(["time"] + list(columns))]
     for index in range(int(13e-6 / STEP) + 1):
         t = index * STEP
@@ -22,7 +24,7 @@ def table(path, held_after, vd_after=0.3, columns=("ids", "vd", "sample", "rst",
         rst = 1.2 if t < 2e-6 or (t % 1e-6) < 0.5e-6 else 0.0
         ids = 1e-6 if t < 1.5e-6 else 1e-6 + held_after(t)
         vd = 0.3 if t < 1.5e-6 else vd_after
-        values = {"ids": ids, "vd": vd, "sample": sample, "rst": rst, "vddd": 1.2}
+        values = {"ids": ids, "vd": vd, "vdsat": vdsat(t), "sample": sample, "rst": rst, "vddd": 1.2}
         rows.append(" ".join(f"{x:.9e}" for x in [t] + [values[c] for c in columns]))
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -46,6 +48,19 @@ def test_known_step(tmp_path):
     assert figures["hold_us"] > 9
 
 
+def test_known_margin(tmp_path):
+    code, figures = run(table(tmp_path / "a.txt", lambda t: 0.0, vd_after=0.312))
+    assert code == 0
+    assert abs(figures["drain_margin_mv"] - 100) < 1e-3
+
+
+def test_margin_worst_in_both_orders(tmp_path):
+    late = table(tmp_path / "a.txt", lambda t: 0.0, vdsat=lambda t: 0.2 if t < 6e-6 else 0.34)
+    early = table(tmp_path / "b.txt", lambda t: 0.0, vdsat=lambda t: 0.34 if t < 6e-6 else 0.2)
+    assert abs(run(late)[1]["drain_margin_mv"] + 40) < 1e-3
+    assert abs(run(early)[1]["drain_margin_mv"] + 40) < 1e-3
+
+
 def test_sign_is_ignored(tmp_path):
     code, figures = run(table(tmp_path / "a.txt", lambda t: -6e-9))
     assert code == 0
@@ -64,7 +79,12 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    path = table(tmp_path / "a.txt", lambda t: 0.0, columns=("ids", "sample", "rst", "vddd"))
+    path = table(tmp_path / "a.txt", lambda t: 0.0, columns=("ids", "vdsat", "sample", "rst", "vddd"))
+    assert run(path)[0] != 0
+
+
+def test_missing_saturation_column_fails(tmp_path):
+    path = table(tmp_path / "a.txt", lambda t: 0.0, columns=("ids", "vd", "sample", "rst", "vddd"))
     assert run(path)[0] != 0
 
 

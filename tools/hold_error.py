@@ -8,7 +8,9 @@ The sampled current is the memory device's current just before SAMPLE falls.
 The held current is read at the end of every comparator reset (RST falling)
 until SAMPLE rises again, where COMP sits at its trip voltage. The error is
 the largest difference, in LSB of 4 nA; the memory drain's largest move and
-the length of the hold are printed too.
+the length of the hold are printed too. The drain margin is the least of
+VDS less VDSAT (the model's saturation voltage) at the sample and at every
+reset read, in mV; below zero the device has left saturation.
 """
 
 import os
@@ -37,16 +39,20 @@ def hold_error(data, half):
     drain = value_at(times, data["vd"], sample_fall - BEFORE)
     error = max(abs(value_at(times, data["ids"], t - BEFORE) - held) for t in resets)
     step = max(abs(value_at(times, data["vd"], t - BEFORE) - drain) for t in resets)
+    reads = [sample_fall] + resets
+    margin = min(value_at(times, data["vd"], t - BEFORE) - value_at(times, data["vdsat"], t - BEFORE)
+                 for t in reads)
     return {"error_lsb": error / LSB,
             "held_na": held * 1e9,
             "drain_step_mv": step * 1e3,
+            "drain_margin_mv": margin * 1e3,
             "hold_us": (resets[-1] - sample_fall) * 1e6}
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sample_hold.txt")
     try:
-        data = read_table(path, ["ids", "vd", "sample", "rst", "vddd"])
+        data = read_table(path, ["ids", "vd", "vdsat", "sample", "rst", "vddd"])
         half = 0.5 * data["vddd"][0]
         figures = hold_error(data, half)
     except WaveformError as error:

@@ -151,7 +151,7 @@ C {lab_pin.sym} 1340 560 0 1 {name=l_MBVC_3_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1380 590 0 0 {name=l_MBVC_3_0__S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 560 0 0 {name=l_MBVC_3_0__B sig_type=std_logic lab=VSS}
 T {NMOS lines} 1660 -120 0 0 0.4 0.4 {}
-T {VBNC: two diodes of 0.15/8, 0.5 V at tt for the memory drain} 1660 1200 0 0 0.25 0.25 {}
+T {VBNC: held at VSS; the memory regulates its own cascode} 1660 1200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPN[7:0] l=16u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 0 {name=l_MPN_7_0__D sig_type=std_logic lab=NBL}
 C {lab_pin.sym} 1680 0 0 1 {name=l_MPN_7_0__G sig_type=std_logic lab=VBP}
@@ -167,36 +167,6 @@ C {lab_pin.sym} 1720 250 0 0 {name=l_MNB_D sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1680 280 0 1 {name=l_MNB_G sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1720 310 0 0 {name=l_MNB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 280 0 0 {name=l_MNB_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 420 0 0 {name=MPK[3:0] l=16u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 450 0 0 {name=l_MPK_3_0__D sig_type=std_logic lab=NKL}
-C {lab_pin.sym} 1680 420 0 1 {name=l_MPK_3_0__G sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1720 390 0 0 {name=l_MPK_3_0__S sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1720 420 0 0 {name=l_MPK_3_0__B sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 560 0 0 {name=MPKC l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 590 0 0 {name=l_MPKC_D sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1680 560 0 1 {name=l_MPKC_G sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1720 530 0 0 {name=l_MPKC_S sig_type=std_logic lab=NKL}
-C {lab_pin.sym} 1720 560 0 0 {name=l_MPKC_B sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=MNK3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 670 0 0 {name=l_MNK3_D sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1680 700 0 1 {name=l_MNK3_G sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1720 730 0 0 {name=l_MNK3_S sig_type=std_logic lab=NK2}
-C {lab_pin.sym} 1720 700 0 0 {name=l_MNK3_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 840 0 0 {name=MNK2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 810 0 0 {name=l_MNK2_D sig_type=std_logic lab=NK2}
-C {lab_pin.sym} 1680 840 0 1 {name=l_MNK2_G sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 1720 870 0 0 {name=l_MNK2_S sig_type=std_logic lab=NKM}
-C {lab_pin.sym} 1720 840 0 0 {name=l_MNK2_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 980 0 0 {name=MNK1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 950 0 0 {name=l_MNK1_D sig_type=std_logic lab=NKM}
-C {lab_pin.sym} 1680 980 0 1 {name=l_MNK1_G sig_type=std_logic lab=NKM}
-C {lab_pin.sym} 1720 1010 0 0 {name=l_MNK1_S sig_type=std_logic lab=NK0}
-C {lab_pin.sym} 1720 980 0 0 {name=l_MNK1_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1120 0 0 {name=MNK0 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1090 0 0 {name=l_MNK0_D sig_type=std_logic lab=NK0}
-C {lab_pin.sym} 1680 1120 0 1 {name=l_MNK0_G sig_type=std_logic lab=NKM}
-C {lab_pin.sym} 1720 1150 0 0 {name=l_MNK0_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 1120 0 0 {name=l_MNK0_B sig_type=std_logic lab=VSS}
 T {enable} 2000 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 0 0 0 {name=MPE0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 30 0 0 {name=l_MPE0_D sig_type=std_logic lab=ENB}
@@ -240,11 +210,11 @@ C {lab_pin.sym} 2060 1010 0 0 {name=l_MNP1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2060 980 0 0 {name=l_MNP1_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1120 0 0 {name=MNP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1090 0 0 {name=l_MNP2_D sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 2020 1120 0 1 {name=l_MNP2_G sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2020 1120 0 1 {name=l_MNP2_G sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2060 1150 0 0 {name=l_MNP2_S sig_type=std_logic lab=NP2}
 C {lab_pin.sym} 2060 1120 0 0 {name=l_MNP2_B sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1260 0 0 {name=MNP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2060 1230 0 0 {name=l_MNP3_D sig_type=std_logic lab=NP2}
-C {lab_pin.sym} 2020 1260 0 1 {name=l_MNP3_G sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2020 1260 0 1 {name=l_MNP3_G sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2060 1290 0 0 {name=l_MNP3_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2060 1260 0 0 {name=l_MNP3_B sig_type=std_logic lab=VSS}

@@ -48,14 +48,16 @@ devices, changed outside this work package to bring VBNC to 0.5 V at tt
 ### 1.4 DAC
 
 Bit k has 2^k instances of csar_dac_unit (sg13_lv_pmos w=1.5u l=16u, gate
-VBP, source and body VDDA) on bit line BLk. Each bit line has one switch
+VBP, source and body VDDA) on bit line BLk, placed as the bit map
+layout/csar_dac_map.txt gives, together with 69 dummies whose drains are on
+VDDA (the DAC layout document, Section 3). Each bit line has one switch
 pair to COMP and DUMP, the same size on both sides. A driver inverter on
 VDDA and VBPC takes the ON switch's gate to VBPC and the OFF switch's gate to
 VDDA. The half unit is one device of double length, w=1.5u l=32u, which
 gives 1.987 nA at tt (0.003 LSB short). It is steered into SNODE while CONV
 is low and into DUMP otherwise. A 1.4 pF MIM capacitor decouples VBPC to
-VDDA. Estimated wire loads at 0.2 fF/um hang on the bit lines, COMP, DUMP,
-SNODE, VBP and VBPC.
+VDDA. The wire loads are those extracted from the layout (the DAC layout
+document, Section 6); the schematic carries none.
 
 ## 2 Ports
 
@@ -64,7 +66,7 @@ The subcircuits have the port orders below.
 | subcircuit | ports |
 |---|---|
 | csar_bias | IUNIT EN VBP VBPC VBN VBNC VDDA VSS |
-| csar_dac | VBP VBPC B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CONV COMP DUMP SNODE VDDA VSS |
+| csar_dac | VBP VBPC B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CONV EN COMP DUMP SNODE VDDA VSS |
 | csar_dac_unit | BL VBP VDDA |
 
 ## 3 Device sizes
@@ -197,8 +199,8 @@ converge to the default 1 uV.
    error of about 6 LSB at one sigma.
 4. The systematic full-scale error is -0.107% at slow, just past the 0.1%
    share for DAC gain.
-5. The DAC's own COMP capacitance is 17.7 fF, of which 8 fF is estimated
-   wire, against 30 fF for COMP in all.
+5. The DAC's own COMP capacitance was 17.7 fF with 8 fF of estimated wire,
+   against 30 fF for COMP in all. The layout's extracted COMP wire is 8.7 fF.
 6. At slow, with COMP at 0.85 V a switch has 40 mV across it and leaves
    saturation. Near the 0.5 V trip voltage all switches are saturated at
    every corner.
