@@ -66,6 +66,109 @@ stack was shortened to 0.50 V at the typical corner. Its spread over the
 corners (0.28 V at fast, 0.70 V at slow) is wider than the memory wants
 (about 0.43 V and 0.60 V), which is open.
 
+2.7 No cascode line keeps the memory saturated
+----------------------------------------------
+
+With its gate tied to SNODE while sampling, the memory device of 2 um by
+8 um sits at 0.24 V at zero input and 0.34 V at full scale at the fast
+corner, and needs 0.17 to 0.22 V of drain, while its cascode needs 0.12 to
+0.14 V. The drain, a gate-source voltage below VBNC, then has to stay under
+0.12 V at zero input and above 0.22 V at full scale, which no line does,
+however well a replica tracks process and temperature. At fast VBNC gave
+the drain 82 mV, the device was in triode and held 113 nA too much at full
+scale. An amplifier now drives the cascode's gate and holds the drain D
+below the held gate G by a fixed step in both phases: a PMOS pair with
+inputs on G and D, the one on D a quarter of the other, so D sits 40 to
+55 mV below G, a mirror load and a 110 nA tail from VBP. The drain's margin
+VDS - VDSAT is then at least 34 mV at fast and zero input, and the drain
+moves 0.3 to 0.5 mV between sampling and hold. VBNC biases nothing any
+more, so csar_bias holds it at VSS.
+
+2.8 Gate current into the hold capacitor
+----------------------------------------
+
+At the fast corner the 2 um by 8 um memory device draws 39 pA of gate
+tunnelling current off G at full scale, and the half-size dummy, whose gate
+sits at VDDA over a channel at G, drives 37 pA into it. G moved 0.9 mV in
+7 us, 12 nA of held current. The memory device is now 0.5 um by 2 um
+(4 pA), and a PMOS capacitor of 0.15 um by 0.34 um, its source, drain and
+well on the inverse of the gate switch's drive, cancels the switch's charge
+in place of the dummy. Holes tunnel about ten times less than electrons, so
+G now moves 0.1 mV or less in 10 us at fast.
+
+2.9 Input bias removed by a mirror
+----------------------------------
+
+The 256 nA that biases the common-gate input was sunk by a 1:1 NMOS mirror
+whose mismatch gave a sampled offset of sigma 7.2 nA. Two bias sources now
+take turns. IA flows through the input device into SNODE while sampling and
+straight into SNODE in conversion, so it cancels as J does; IB biases the
+input in conversion and feeds the replica while sampling. J is halved to
+256 nA, so the memory still carries 512 nA at zero input. Over 10 seeds at
+the typical corner the held current is within 0.07 to 0.21 LSB of
+IIN + 2 nA.
+
+2.10 COMP at VDDA moving the held current
+-----------------------------------------
+
+With COMP near VDDA the J source and IA left saturation, their gates pulled
+VBP by 0.1 mV, and J stayed 0.6 nA high for microseconds while the gate line
+recovered. The old cell's cascode also kicked VBNC. The output switch is
+now an NMOS alone, so SNODE stays a gate-source voltage below VDDA while
+COMP is high, and the cascode's gate is local. After COMP sat at either rail
+for 0.6 us, the held current read 0.6 us later moves by 0.4 nA or less.
+With a 32 nA tail the amplifier needed 0.65 us to recover from COMP at VSS,
+longer than a reset, and sample_hold read 6 nA low at fast; the tail is
+now 110 nA.
+
+2.11 Currents that reach SNODE in one phase only
+------------------------------------------------
+
+A current that flows into SNODE while sampling but not in hold is sampled
+as input. At the fast corner an NMOS switch whose gate sits at VDDA passes
+about 0.8 nA per square micrometre of gate into its channel, and standby
+ties of 0.15 um by 0.5 um leaked 2.4 nA. In this process the shortest
+devices have the highest threshold, so the ties and the input shunt are now
+0.13 um long (0.16 nA, and the shunt is a stack of two), and the switches
+on the sampled path are 0.3 um by 0.3 um. The error at zero input at fast
+fell from 1.2 nA to less than 0.1 nA.
+
+2.12 Wake-up from standby
+-------------------------
+
+With EN high and the controller still in reset, SAMPLE and CONV are low:
+the gate switch was open with G at VSS, and J drove SNODE and the input pin
+to VDDA. The first sample then moved VBP by 5 mV and VBPC by 58 mV, and the
+frames after it read up to 60 nA off while the lines recovered. A latch set
+while EN is low and cleared by the first SAMPLE now keeps the gate switch
+closed, so the cell samples from the moment the bias comes up.
+
+2.13 Standby ties
+-----------------
+
+In standby the gate switch and the hold tie are closed, so G, M and SNODE
+reach VSS through the replica's tie; D, the cascode's gate and the
+amplifier's nodes are tied to VSS, and the sources' internal nodes to VDDA.
+No node of the cell floats while EN is low.
+
+2.14 Results
+------------
+
+The memory's rows read as follows on the schematics.
+
+=========================  ======  ==========================
+figure                     corner  value
+=========================  ======  ==========================
+sample_hold.error_lsb      fast    FAST_ERR LSB
+sample_hold.error_lsb      slow    SLOW_ERR LSB
+drain step                 fast    FAST_STEP mV
+drain step                 slow    SLOW_STEP mV
+drain margin               fast    FAST_MARGIN mV
+drain margin               slow    SLOW_MARGIN mV
+memory_offset.offset_lsb   tt      0.068 to 0.211 LSB, 10 seeds
+bias_startup.settle_us     slow    183 us
+=========================  ======  ==========================
+
 3. Comparator
 =============
 

@@ -151,3 +151,126 @@ The findings are listed in the table below.
        own loop settles at zero input too.
      - convert's frames from full scale to 10.9 nA and to 0 (row
        codes_after_full_scale, 0 LSB at tt).
+
+3. Findings on the first landed design
+======================================
+
+The first landed design was read again at the netlist level, with short
+runs of its own decks, and its next work orders were read by arithmetic.
+The findings are listed in the table below. Figures name their runs: run C
+is the whole CI run recorded in the README, and the other runs are the
+block benches named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The whole converter with EN high had no operating point at slow and
+       fast, and the transient start could leave the bias off.
+     - Serious
+     - Every whole-converter bench starts in standby (EN low, clock held,
+       controller in reset), raises EN at 2 us and starts the clock at
+       250 us. Standby ties on the DAC bit lines and the comparator's
+       stage nodes leave no node floating.
+     - convert, convert_step and sample_hold at their corners; the row
+       convert_bias_on prints VBP's drop below VDDA at the clock start.
+   * - V2
+     - One CI run took 73 minutes of wall time, too long for a 2-core
+       machine.
+     - Serious
+     - The wake-up count runs in Icarus, the reset release on a 2 MHz clock,
+       the frames after full scale in their own bench, and standby over
+       200 us. Still open: convert costs about 20 CPU minutes a corner.
+     - The README's table of CPU time per bench; pending item ci_budget.
+   * - V3
+     - VBNC did not follow the memory device over the corners.
+     - Serious
+     - An amplifier drives the memory's cascode and holds its drain 40 to
+       55 mV below the held gate in both phases; VBNC biases nothing and
+       csar_bias holds it at VSS (doc/design_notes.rst 2.7).
+     - sample_hold at fast and slow, with the drain margin printed.
+   * - V4
+     - The held current moved after a full-scale trial of the other sign.
+     - Serious
+     - The output switch is an NMOS alone and the cascode's gate is local,
+       so COMP at a rail no longer pulls VBP or VBNC (doc/design_notes.rst
+       2.10).
+     - comparator's recovery trials at slow.
+   * - V5
+     - The input bias's 1:1 sink gave a sampled offset of 1.8 LSB sigma.
+     - Serious
+     - Two bias sources take turns through the input, so the input bias
+       cancels as J does (doc/design_notes.rst 2.9).
+     - memory_offset over 10 fixed seeds at tt (row memory_offset).
+   * - V6
+     - The standby margin was 12%.
+     - Margin
+     - None; the reset-level clamps raised standby to about 278 nW at fast.
+     - standby at fast; the crossing ff at 1.08 V is on pending.
+   * - V7
+     - codes_typical sat at its limit with no budget by source.
+     - Serious
+     - Open.
+     - Pending item error_budget.
+   * - V8
+     - The first frames after a settled bias were 2 to 3 LSB off.
+     - Serious
+     - The clamps hold the controller's reset levels, so the bit lines stay
+       on DUMP while the bias settles (doc/design_notes.rst 5.1).
+     - convert reads its first input in the first whole frame after reset
+       release.
+   * - V9
+     - The DAC sweep held COMP and DUMP where the converter does not.
+     - Margin
+     - COMP is held by a copy of the comparator's first stage in reset and
+       DUMP sits on its own sink.
+     - dac_sweep in signoff/csar_dac.toml and signoff/csar.toml.
+   * - V10
+     - At slow the held current at zero input was 9 nA high.
+     - Serious
+     - As V3 and V5.
+     - convert_step at slow (10.9 nA and 0 after full scale).
+   * - W1
+     - The CI budget did not close.
+     - Serious
+     - As V2.
+     - Pending item ci_budget.
+   * - W2
+     - A DAC fault planted in its schematic could not move the extracted
+       sweep.
+     - Serious
+     - The fault edits the bit map that both the layout script and the
+       netlist script read.
+     - signoff/csar_dac.toml, fault dac_bit7_unit_to_bit6.
+   * - W3
+     - comparator_resolve could run on a schematic DAC.
+     - Serious
+     - The comparator's configuration lists csar_dac as a second drawn cell.
+     - signoff/csar_comparator.toml.
+   * - W4
+     - Replicas on VBP eat the start-up margin.
+     - Margin
+     - No full-size replica was added to VBP; the DAC's dummies add 33 gates.
+     - bias_startup at slow on the extracted DAC.
+   * - W5
+     - Eight unchanged codes do not prove a tolerance change.
+     - Margin
+     - The held current was compared between reltol=1e-4 and 1e-3.
+     - doc/design_notes.rst 4.5 (within 0.01 nA at tt and slow).
+   * - W6
+     - Nothing judged the bits' placement against a gradient.
+     - Margin
+     - The layout script prints each bit's centroid offset.
+     - doc/dac_layout.md.
+   * - W7
+     - DRDY was stated two ways in the plan.
+     - Margin
+     - None needed here; DRDY pulses in every frame.
+     - wakeup (gate netlist in Icarus).
+

@@ -110,6 +110,7 @@ else
   let phase_margin_deg = 180 + phase_at_unity
   print dc_gain_db unity_gain_hz phase_margin_deg
 end
+rusage time
 .endc
 
 .end

@@ -104,6 +104,7 @@ let dac_final_na = dac[last] * 1e9
 let ja_final_na = ja[last] * 1e9
 let jb_final_na = jb[last] * 1e9
 print dac_final_na ja_final_na jb_final_na
+rusage time
 .endc
 
 .end

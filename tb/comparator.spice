@@ -179,6 +179,7 @@ set wr_singlescale
 set wr_vecnames
 linearize comp dec rst vddd
 wrdata comparator.txt comp dec rst vddd
+rusage time
 .endc
 
 .end

@@ -168,4 +168,5 @@ while k lt frames
   end
   let k = k + 1
 end
+rusage time
 .endc

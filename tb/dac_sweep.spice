@@ -169,6 +169,7 @@ let dump_full_v = v(dump)[last]
 let dump_zero_v = v(dump)[0]
 print full_scale_na gain_error_pct vbp_v vbpc_v vbn_v vbnc_v drop7_v drop0_v supply_na
 print comp_v dump_full_v dump_zero_v
+rusage time
 .endc
 
 .end

@@ -94,6 +94,7 @@ echo "analog_uw = $&analog_uw"
 echo "logic_uw = $&logic_uw"
 echo "dout7_v = $&code_msb"
 echo "dout0_v = $&code_lsb"
+rusage time
 .endc
 
 .end

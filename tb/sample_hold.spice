@@ -17,7 +17,8 @@
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
 
 * The transient in standby stops with a time step too small at the slow
-* corner under reltol=1e-4, as in the convert benches.
+* corner under reltol=1e-4, as in the convert benches (design notes,
+* Section 4.5).
 .options reltol=1e-3
 
 .param    period    = 1.25u
@@ -87,6 +88,7 @@ let rst    = v(xadc.rst)
 set wr_singlescale
 set wr_vecnames
 wrdata sample_hold.txt ids vd vdsat sample rst vddd
+rusage time
 .endc
 
 .end

@@ -77,6 +77,7 @@ echo "zero_input_nw = $&zero_nw"
 echo "full_input_nw = $&full_nw"
 echo "least_supply_current_na = $&least_na"
 echo "pin_at_full_scale_v = $&pin_full_v"
+rusage time
 .endc
 
 .end

@@ -69,6 +69,7 @@ let release_delay_clocks = (release - vddl_up) / period
 echo "release_before_supply = $&release_early"
 echo "release_delay_clocks = $&release_delay_clocks"
 echo "drdy_before_wakeup = $&drdy_early"
+rusage time
 .endc
 
 .end
