@@ -77,12 +77,12 @@ corner, and needs 0.17 to 0.22 V of drain, while its cascode needs 0.12 to
 however well a replica tracks process and temperature. At fast VBNC gave
 the drain 82 mV, the device was in triode and held 113 nA too much at full
 scale. An amplifier now drives the cascode's gate and holds the drain D
-below the held gate G by a fixed step in both phases: a PMOS pair with
-inputs on G and D, the one on D a quarter of the other, so D sits 40 to
-55 mV below G, a mirror load and a 110 nA tail from VBP. The drain's margin
-VDS - VDSAT is then at least 34 mV at fast and zero input, and the drain
-moves 0.3 to 0.5 mV between sampling and hold. VBNC biases nothing any
-more, so csar_bias holds it at VSS.
+below the held gate G by a fixed step in both phases. It is a PMOS pair
+with inputs on G and D, a mirror load and a 110 nA tail from VBP. The
+input on D is a quarter of the other, so D sits 40 to 55 mV below G. The
+drain's margin VDS - VDSAT is then at least 34 mV at fast and zero input,
+and the drain moves 0.2 to 0.5 mV between sampling and hold. VBNC biases
+nothing any more, so csar_bias holds it at VSS.
 
 2.8 Gate current into the hold capacitor
 ----------------------------------------
@@ -102,10 +102,10 @@ G now moves 0.1 mV or less in 10 us at fast.
 The 256 nA that biases the common-gate input was sunk by a 1:1 NMOS mirror
 whose mismatch gave a sampled offset of sigma 7.2 nA. Two bias sources now
 take turns. IA flows through the input device into SNODE while sampling and
-straight into SNODE in conversion, so it cancels as J does; IB biases the
+straight into SNODE in conversion, so it cancels as J does. IB biases the
 input in conversion and feeds the replica while sampling. J is halved to
 256 nA, so the memory still carries 512 nA at zero input. Over 10 seeds at
-the typical corner the held current is within 0.07 to 0.21 LSB of
+the typical corner the held current is within 0.12 to 0.22 LSB of
 IIN + 2 nA.
 
 2.10 COMP at VDDA moving the held current
@@ -118,7 +118,7 @@ now an NMOS alone, so SNODE stays a gate-source voltage below VDDA while
 COMP is high, and the cascode's gate is local. After COMP sat at either rail
 for 0.6 us, the held current read 0.6 us later moves by 0.4 nA or less.
 With a 32 nA tail the amplifier needed 0.65 us to recover from COMP at VSS,
-longer than a reset, and sample_hold read 6 nA low at fast; the tail is
+longer than a reset, and sample_hold read 6 nA low at fast. The tail is
 now 110 nA.
 
 2.11 Currents that reach SNODE in one phase only
@@ -130,14 +130,14 @@ about 0.8 nA per square micrometre of gate into its channel, and standby
 ties of 0.15 um by 0.5 um leaked 2.4 nA. In this process the shortest
 devices have the highest threshold, so the ties and the input shunt are now
 0.13 um long (0.16 nA, and the shunt is a stack of two), and the switches
-on the sampled path are 0.3 um by 0.3 um. The error at zero input at fast
-fell from 1.2 nA to less than 0.1 nA.
+on the sampled path are 0.3 um by 0.3 um. The worst error of the offset
+bench at fast fell from 1.7 nA to 1.1 nA.
 
 2.12 Wake-up from standby
 -------------------------
 
-With EN high and the controller still in reset, SAMPLE and CONV are low:
-the gate switch was open with G at VSS, and J drove SNODE and the input pin
+With EN high and the controller still in reset, SAMPLE and CONV are low.
+The gate switch was open with G at VSS, and J drove SNODE and the input pin
 to VDDA. The first sample then moved VBP by 5 mV and VBPC by 58 mV, and the
 frames after it read up to 60 nA off while the lines recovered. A latch set
 while EN is low and cleared by the first SAMPLE now keeps the gate switch
@@ -147,26 +147,31 @@ closed, so the cell samples from the moment the bias comes up.
 -----------------
 
 In standby the gate switch and the hold tie are closed, so G, M and SNODE
-reach VSS through the replica's tie; D, the cascode's gate and the
+reach VSS through the replica's tie. D, the cascode's gate and the
 amplifier's nodes are tied to VSS, and the sources' internal nodes to VDDA.
 No node of the cell floats while EN is low.
 
 2.14 Results
 ------------
 
-The memory's rows read as follows on the schematics.
+The memory's figures read as follows. The DAC is extracted in sample_hold
+and bias_startup, and so is the comparator in sample_hold. The other
+blocks are schematics. The offset rows at slow and fast are single runs
+without mismatch.
 
 =========================  ======  ==========================
 figure                     corner  value
 =========================  ======  ==========================
-sample_hold.error_lsb      fast    FAST_ERR LSB
-sample_hold.error_lsb      slow    SLOW_ERR LSB
-drain step                 fast    FAST_STEP mV
-drain step                 slow    SLOW_STEP mV
-drain margin               fast    FAST_MARGIN mV
-drain margin               slow    SLOW_MARGIN mV
-memory_offset.offset_lsb   tt      0.068 to 0.211 LSB, 10 seeds
-bias_startup.settle_us     slow    183 us
+sample_hold.error_lsb      fast    0.343 LSB
+sample_hold.error_lsb      slow    0.214 LSB
+drain step                 fast    0.48 mV
+drain step                 slow    0.24 mV
+drain margin               fast    83 mV
+drain margin               slow    244 mV
+memory_offset.offset_lsb   tt      0.117 to 0.223 LSB, 10 seeds
+memory_offset.offset_lsb   slow    0.175 LSB
+memory_offset.offset_lsb   fast    0.269 LSB
+bias_startup.settle_us     slow    185 us
 =========================  ======  ==========================
 
 3. Comparator
@@ -268,8 +273,10 @@ With reltol=1e-3 a clock of the whole converter under d_cosim costs about
 clock held for 248 us, about 30 s. Setting xtrtol or trtol in the control
 section between two resumes did not change the number of time points, so
 the XSPICE limit on trtol stays. The eight-point set and the frames after
-full scale are therefore two benches, convert and convert_step, each
-under 15 minutes of CPU. The product's 1024-clock wake-up count, a logic
+full scale are therefore two benches, convert and convert_step. With the
+drawn DAC and comparator extracted and the machine loaded, run C still
+printed 13 to 32 minutes of analysis time for each of them, over the
+15-minute budget of one run, which stays open. The product's 1024-clock wake-up count, a logic
 sequence, runs on the RTL in Icarus (tb/wakeup_count.sv) instead of on
 transistors, where it cost 26 minutes; tb/wakeup_gates.spice still checks
 the reset release on the gate netlist as transistors, at a 2 MHz clock.

@@ -44,52 +44,89 @@ The top level csar_adc (spice/csar_adc.spice) has the pins below.
 
 ## 2 Results
 
-The table below gives each row of the specification with its figure. Every
-figure comes from the schematics (no layout is drawn yet), simulated in
-ngspice by `signoff run signoff/csar.toml` within `.ci/run` on a clean
-clone of the commit "Check target reads signoff's exit status and the
-verdict's first words", with an empty HOME (run B, SIGNOFF OPEN). An
-earlier sign-off run on the commit "Convert reads from frame 7" (run A)
-gave the same figures for every row but power, which it did not finish.
+### 2.1 Figures
+
+The table below gives each row of the specification, and the project's own
+rows, with its figure. The DAC and the comparator are drawn (layout/) and
+simulated on their extracted netlists (capacitance only); the other blocks
+are schematics with junction areas. Every figure comes from `signoff run`
+within `.ci/run` on a clean clone of the commit "Memory offset row,
+per-run analysis time in the benches, pending list and review rows for the
+corner work", with an empty HOME (run C), unless another run is named.
 Where a run gave no value, the reason stands in signoff/pending.
 
-| row | limit | figure | corner | run |
+| row | limit | figure | corner | view |
 |---|---|---|---|---|
-| codes_typical, worst code error | 1 LSB | 1 LSB: codes 3, 254, 37, 214, 72, 178, 108, 143 for the eight inputs in order | tt | B |
-| codes, worst code error | 1 LSB | 1 LSB at tt; slow and fast gave no value | all | B |
-| codes after a full-scale frame (own row) | 1 LSB | 0 LSB (codes 3 and 0) | tt | B |
-| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.11 to 0.33 LSB | tt | B |
-| dac_inl, 10 fixed-seed samples | 1 LSB | 0.10 to 0.24 LSB | tt | B |
-| comparator_resolve, 2 nA either side | 500 ns | 170 ns; the recovery trial after a full-scale trial of the other sign decides wrong | slow | B |
-| COMP capacitance at codes 0, 128, 255 (budget) | 30 fF | 38, 88, 21 fF | slow | B |
-| sample_hold, held-current error over 10 us | 0.5 LSB | no value (operating point) | fast | B |
-| sample_hold_slow (own row) | 0.5 LSB | 2.1 LSB, memory drain step 24 mV | slow | B |
-| bias_startup, 0.2% settling | 500 us | 182 us | slow | B |
-| bias_loop, phase margin | 45 deg | 58.7, 69.4, 55.4 deg | tt, slow, fast | B |
-| power, full-scale input, one frame | 13 uW | 6.07 uW (VDDA 3.95 uW, VDDD 2.12 uW), DOUT7 and DOUT0 high | tt | B |
-| standby | 300 nW | 264 nW (VDDA 76 nW, VDDD 188 nW) | fast | B |
-| wakeup on the gate netlist (own rows) | ordered release | RSTN 1.8 clocks after VDDL is up, frames of 10 clocks, no DRDY | tt | B |
-| wakeup, product count (own rows) | 1024 to 1034 clocks | first DRDY at clock 1032, none earlier | tt | B |
-| codes_200k (stretch) | 1 LSB | 2 LSB; 4 LSB after a full-scale frame | tt | B |
+| codes_typical, worst code error | 1 LSB | 1 LSB: codes 2, 252, 36, 214, 72, 178, 108, 142 for the eight inputs in order | tt | extracted DAC and comparator |
+| codes, worst code error | 1 LSB | 1 LSB at tt; 2 LSB at fast (codes 2, 252, 36, 213, 72, 177, 108, 142); no value at slow, where ngspice stopped 17 us after the clock started | all | extracted DAC and comparator |
+| codes_after_full_scale (own row) | 1 LSB | 1 LSB at slow and fast (10.9 nA and 0 read 2 and 0); no value at tt, where ngspice stopped at the last frame | all | extracted DAC and comparator |
+| convert_bias_on (own row) | 150 mV at least | 309.8, 377.4, 223.5 mV | tt, slow, fast | extracted DAC and comparator |
+| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.10 to 0.32 LSB | tt | extracted DAC |
+| dac_inl, 10 fixed-seed samples | 1 LSB | 0.09 to 0.18 LSB | tt | extracted DAC |
+| comparator_resolve, 2 nA either side | 500 ns | no value: the recovery trial aimed at +2 nA applied -1.7 nA and decided wrong; -2 nA trials resolved in 118 and 120 ns | slow | extracted DAC and comparator |
+| sample_hold, held-current error over 10 us | 0.5 LSB | 0.343 LSB, drain step 0.48 mV, drain margin 83 mV | fast | extracted DAC and comparator |
+| sample_hold_slow (own row) | 0.5 LSB | 0.214 LSB, drain step 0.24 mV, drain margin 244 mV | slow | extracted DAC and comparator |
+| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.12 to 0.22 LSB | tt | schematic |
+| bias_startup, 0.2% settling | 500 us | 185 us | slow | extracted DAC |
+| bias_loop, phase margin | 45 deg | 56.8, 67.8, 53.5 deg | tt, slow, fast | extracted DAC |
+| power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, before the clamp change) | tt | |
+| standby | 300 nW | 298.8 nW | fast | extracted DAC and comparator |
+| wakeup release and DRDY (own rows) | ordered release, no DRDY | RSTN 1.98 clocks after VDDL is up, no DRDY | tt | gate netlist as transistors |
+| wakeup count and frames (own rows) | 1024 to 1034 clocks | first DRDY at clock 1030, none earlier, every frame ten clocks | | RTL and gate netlist in Icarus |
+| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 37, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
 | model_agreement, ENOB, logic, flow | | not built yet | | |
 
-By hand, at the slow and fast corners, the convert bench gave no codes:
-the whole converter's operating point did not converge there
-(doc/design_notes.rst, Section 4.1).
+### 2.2 Run time
 
-The design differs from the plan as follows: the comparator's first stage
-runs at 256 nA in both phases and DUMP is held by a diode-connected sink
-rather than at the trip voltage; the memory's J is 512 nA and a 256 nA bias
-flows through the common-gate input; the analog benches run a build of the
-controller whose wake-up is 16 clocks, while tb/wakeup.spice runs the
-product's 1024. doc/design_review.rst and doc/design_notes.rst give the
-reasons.
+Every whole-converter bench starts in standby (EN low, clock held low,
+controller in reset), whose operating point is unique at every corner. EN
+rises at 2 us and the clock starts at 250 us, once the bias has settled, so
+the start costs about half a minute of CPU. The table below gives the
+analysis time that ngspice printed for each run in run C, against the
+budget of 15 CPU minutes for one run.
+
+Times are in minutes.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| convert | 31.6 | 8.8, stopped | 32.4 |
+| convert_step | 13.3, stopped | 16.5 | 15.8 |
+| convert_200k | 29.5 | | |
+| sample_hold | | 19.2 | 19.8 |
+| comparator | | 20.0 | |
+| power (tt, stopped) | 7.7 | | |
+| bias_startup | | 4.4 | |
+| bias_loop | 0.5 | 0.3 | 0.2 |
+| dac_sweep, each of 10 samples | 1.5 to 2.1 | | |
+| standby | | | 0.5 |
+| wakeup_gates | 7.2 | | |
+
+In run C the spec check of signoff/csar.toml took 2372 s of wall time on 8
+cores, shared with other work, and the two drawn blocks' configurations
+run after it. The wake-up count in Icarus takes seconds, and memory_offset
+prints no analysis time. The budget of 30 minutes and
+150 CPU minutes is not met yet and stands in signoff/pending (ci_budget).
+
+### 2.3 Differences from the plan
+
+The design differs from the plan as follows. The comparator's first stage
+runs at 256 nA in both phases, and DUMP is held by a diode-connected sink
+rather than at the trip voltage. The memory's cascode is driven by a local
+amplifier that holds its drain just below the held gate, so VBNC biases
+nothing and is held at VSS, and the input bias is cancelled by two sources
+that take turns. The always-on clamps of csar_power hold the controller's
+reset levels (SAMPLE, RST and BN high) rather than zeros. The analog benches
+run a build of the controller whose wake-up is 4 clocks, while the product's
+1024-clock count runs on the RTL and the gate netlist in Icarus. The drawn
+DAC is 322.8 um by 56.1 um, against the plan's 120 um by 120 um, since its
+units stay single devices of 1.5 um by 16 um. doc/design_review.rst and
+doc/design_notes.rst give the reasons.
 
 ## 3 Use
 
 The project needs the sign-off command `signoff`, installed on the machine,
-together with ngspice, xschem, Verilator, Yosys and the IHP SG13G2 kit under
-PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off;
+together with ngspice, xschem, Verilator, Yosys, Icarus Verilog, Magic,
+Netgen, KLayout and the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off;
 SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 On a fresh machine, the main job converts the eight inputs at the typical
@@ -102,19 +139,22 @@ the list of open items:
 
     make check
 
-`make check` is what CI runs (.ci/run installs the packages first).
+`make check` is what CI runs (.ci/run installs the packages first). `make
+layout` draws the DAC and the comparator into build/layout/, and `make
+layout_rules` measures LU.b and the wide-metal spacings on both layouts.
 
 ## 4 Files
 
 | path | contents |
 |---|---|
 | xschem/ | leaf cells: csar_bias, csar_memory, csar_dac_unit, csar_comparator, csar_power |
-| spice/csar_dac.spice | the DAC, typed out by spice/gen_csar_dac.py |
+| spice/csar_dac.spice | the DAC, typed out by spice/gen_csar_dac.py from the bit map |
+| layout/ | Magic scripts of the DAC and the comparator, the DAC's bit map and its generator |
 | spice/csar_adc.spice | the top level, hand written |
 | spice/csar_sar_cosim.spice | the controller under ngspice's d_cosim |
 | rtl/csar_sar.sv | the SAR controller |
-| tb/ | ngspice benches, one a row |
+| tb/ | ngspice benches, one a row, and the Icarus bench of the wake-up count |
 | tools/ | measurements read by the benches, and the netlist writer of the logic |
-| tests/ | tests of the measurements; test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the specification's limits and the open items |
-| doc/ | design review, design notes, and the bias and DAC notes |
+| tests/ | tests of the measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (csar, csar_dac, csar_comparator), the specification's limits and the open items |
+| doc/ | design review, design notes, the bias and DAC notes, and the layout notes with their pictures |
