@@ -276,10 +276,12 @@ the XSPICE limit on trtol stays. The eight-point set and the frames after
 full scale are therefore two benches, convert and convert_step. With the
 drawn DAC and comparator extracted and the machine loaded, run C still
 printed 13 to 32 minutes of analysis time for each of them, over the
-15-minute budget of one run, which stays open. The product's 1024-clock wake-up count, a logic
-sequence, runs on the RTL in Icarus (tb/wakeup_count.sv) instead of on
-transistors, where it cost 26 minutes; tb/wakeup_gates.spice still checks
-the reset release on the gate netlist as transistors, at a 2 MHz clock.
+15-minute budget of one run, which stays open. The product's 1024-clock
+wake-up count and the frame length, a logic sequence, run on the RTL and
+on the gate netlist in Icarus (tb/wakeup_count.sv) instead of on
+transistors, where the count cost 26 minutes. tb/wakeup_gates.spice still
+checks the reset release on the gate netlist as transistors, at a 2 MHz
+clock.
 
 5. Controller clamps
 ====================
