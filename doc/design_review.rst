@@ -34,9 +34,9 @@ The findings are listed in the table below.
        nine drains. The first comparator stage runs at 256 nA in both
        phases.
      - comparator (recovery trials, COMP capacitance at codes 0, 128 and
-       255); convert at 433.1 and 571.4 nA. Still open: the trial after a
-       full-scale trial with COMP high reads 5.8 nA against the held
-       current at slow and decides wrong, and COMP is 38 to 88 fF.
+       255); convert at 433.1 and 571.4 nA. In run D (README) every
+       trial decides right at slow; COMP is 46 to 60 fF against the plan's
+       30 fF, which stays a margin item.
    * - R2
      - A 10 GOhm source on IUNIT loses 10 to 30 pA, a 0.25 to 0.75% gain
        error.
@@ -201,7 +201,7 @@ block benches named beside them.
      - The output switch is an NMOS alone and the cascode's gate is local,
        so COMP at a rail no longer pulls VBP or VBNC (doc/design_notes.rst
        2.10).
-     - comparator's recovery trials at slow.
+     - comparator's recovery trials at slow, both right in run D (README).
    * - V5
      - The input bias's 1:1 sink gave a sampled offset of 1.8 LSB sigma.
      - Serious

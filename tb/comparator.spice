@@ -4,9 +4,9 @@
 * ============================================================================
 * Bias, memory, DAC and comparator run from bench-driven frames of 10 us.
 * The converter starts from its operating point with EN high, so the bias
-* is settled at t = 0. Frame 2 measures the held and the DAC
-* currents from device currents; IIN is then set so that the held current is
-* 2 nA above or below the DAC's. Trials: +2 nA, -2 nA, each of them right
+* is settled at t = 0. Frame 2 measures the held and the DAC currents at
+* the memory's output and at the DAC's port; IIN is then set so that the
+* held current is 2 nA above or below the DAC's. Trials: +2 nA, -2 nA, each of them right
 * after a full-scale trial of the other sign, and small differences at codes
 * 0 and 255 for the COMP capacitance. Each trial is judged by the sign it
 * aims at; the difference read at the end of its reset is printed beside it.
@@ -91,7 +91,9 @@ Xbn0     bn0        b0       vddd 0 sg13g2_inv_1
 * Blocks, wire loads and the controller's input as DEC's load
 * ----------------------------------------------------------------------------
 Xbias        iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
-Xmemory      iin snode comp en sample conv vbp vbpc vbnc vdda 0 csar_memory
+Xmemory      iin snode comp_memory en sample conv vbp vbpc vbnc vdda 0 csar_memory
+* held current read at the memory's output, whatever the cell's topology
+Vmemory_out  comp  comp_memory 0
 Xdac         vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 +            conv en comp_dac dump snode vdda 0 csar_dac
 * DAC current read at its port, since the extracted DAC renumbers devices
@@ -110,14 +112,13 @@ Xdec_load    dec_l dec vddd 0 sg13g2_buf_1
 * IIN is set there for the next frame's sample.
 .control
 set num_threads=1
-save v(comp) v(dec) v(rst) v(vddd) @n.xmemory.xmm.nsg13_lv_nmos[ids] @n.xmemory.xmjc.nsg13_lv_pmos[ids]
-+ i(vdac_comp)
+save v(comp) v(dec) v(rst) v(vddd) i(vmemory_out) i(vdac_comp)
 
 * frame 0 measures the offset of the held current at IIN = 510 nA
 stop when time > 22.49u
 tran 10n 90u 0 20n
 let n      = length(time) - 1
-let held   = @n.xmemory.xmm.nsg13_lv_nmos[ids][n] - @n.xmemory.xmjc.nsg13_lv_pmos[ids][n]
+let held   = i(vmemory_out)[n]
 let dac128 = -i(vdac_comp)[n]
 let offset = held - 510n
 let centre = dac128 - offset
@@ -149,7 +150,7 @@ while k lt 7
   stop when time > $&at
   resume
   let n    = length(time) - 1
-  let held = @n.xmemory.xmm.nsg13_lv_nmos[ids][n] - @n.xmemory.xmjc.nsg13_lv_pmos[ids][n]
+  let held = i(vmemory_out)[n]
   let dac  = -i(vdac_comp)[n]
   let diff_na = (held - dac) * 1e9
   let code = codes[k]

@@ -53,7 +53,12 @@ are schematics with junction areas. Every figure comes from `signoff run`
 within `.ci/run` on a clean clone of the commit "Memory offset row,
 per-run analysis time in the benches, pending list and review rows for the
 corner work", with an empty HOME (run C), unless another run is named.
-Where a run gave no value, the reason stands in signoff/pending.
+Where a run gave no value, the reason stands in signoff/pending. Run D is
+`signoff sim signoff/csar.toml comparator --corner slow` on the commit
+"Comparator bench reads the held current at the memory's output", which
+changed only that bench: in run C the bench still read the held current as
+the memory device's current less J, which no longer holds for the reworked
+memory, and its recovery trial decided wrong.
 
 | row | limit | figure | corner | view |
 |---|---|---|---|---|
@@ -63,7 +68,7 @@ Where a run gave no value, the reason stands in signoff/pending.
 | convert_bias_on (own row) | 150 mV at least | 309.8, 377.4, 223.5 mV | tt, slow, fast | extracted DAC and comparator |
 | dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.10 to 0.32 LSB | tt | extracted DAC |
 | dac_inl, 10 fixed-seed samples | 1 LSB | 0.09 to 0.18 LSB | tt | extracted DAC |
-| comparator_resolve, 2 nA either side | 500 ns | no value: the recovery trial aimed at +2 nA applied -1.7 nA and decided wrong; -2 nA trials resolved in 118 and 120 ns | slow | extracted DAC and comparator |
+| comparator_resolve, 2 nA either side | 500 ns | 100 ns; every trial decided right, the recovery trials with 3.0 and -4.4 nA applied; COMP 46.9, 45.9 and 59.7 fF at codes 0, 128 and 255 against the plan's 30 fF (run D) | slow | extracted DAC and comparator |
 | sample_hold, held-current error over 10 us | 0.5 LSB | 0.343 LSB, drain step 0.48 mV, drain margin 83 mV | fast | extracted DAC and comparator |
 | sample_hold_slow (own row) | 0.5 LSB | 0.214 LSB, drain step 0.24 mV, drain margin 244 mV | slow | extracted DAC and comparator |
 | memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.12 to 0.22 LSB | tt | schematic |
@@ -101,9 +106,11 @@ Times are in minutes.
 | standby | | | 0.5 |
 | wakeup_gates | 7.2 | | |
 
-In run C the spec check of signoff/csar.toml took 2372 s of wall time on 8
-cores, shared with other work, and the two drawn blocks' configurations
-run after it. The wake-up count in Icarus takes seconds, and memory_offset
+Run C took 2809 s of wall time and 217 minutes of CPU on 8 cores, shared
+with other work; the spec check of signoff/csar.toml took 2372 s of it, and
+the two drawn blocks' configurations ran after it. Run C exited 1, because
+four of the failing rows of signoff/csar.toml were not yet on the pending
+list; they are now. The wake-up count in Icarus takes seconds, and memory_offset
 prints no analysis time. The budget of 30 minutes and
 150 CPU minutes is not met yet and stands in signoff/pending (ci_budget).
 
