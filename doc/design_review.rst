@@ -211,7 +211,9 @@ block benches named beside them.
    * - V6
      - The standby margin was 12%.
      - Margin
-     - None; the reset-level clamps raised standby to about 278 nW at fast.
+     - None yet. With the reset-level clamps, the reworked memory and the
+       extracted views, standby reads 298.8 nW at fast in run C, 0.4%
+       under the limit.
      - standby at fast; the crossing ff at 1.08 V is on pending.
    * - V7
      - codes_typical sat at its limit with no budget by source.

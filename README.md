@@ -58,9 +58,9 @@ Where a run gave no value, the reason stands in signoff/pending. Run D is
 "Comparator bench reads the held current at the memory's output", which
 changed only that bench: in run C the bench still read the held current as
 the memory device's current less J, which no longer holds for the reworked
-memory, and its recovery trial decided wrong. A run of signoff/csar_comparator.toml
-with the changed bench, on the extracted comparator and DAC, gave the same
-100 ns.
+memory, and its recovery trial decided wrong. A run of
+signoff/csar_comparator.toml with the changed bench, on the extracted
+comparator and DAC, gave the same 100 ns.
 
 | row | limit | figure | corner | view |
 |---|---|---|---|---|
