@@ -47,19 +47,6 @@ layout_rules: $(COMPARATOR_GDS)
 COMPARATOR_PNG   := doc/csar_comparator_layout.png
 COMPARATOR_LYP   := $(COMPARATOR_KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
-define COMPARATOR_PICTURE
-import sys
-import klayout.lay as lay
-gds, lyp, png = sys.argv[1:4]
-view = lay.LayoutView()
-view.load_layout(gds, 0)
-view.load_layer_props(lyp)
-view.max_hier()
-view.zoom_fit()
-view.save_image(png, 800, 600)
-endef
-export COMPARATOR_PICTURE
-
 .PHONY: layout_comparator_png
 layout_comparator_png: $(COMPARATOR_GDS)
-	$(RULES_PYTHON) -c "$$COMPARATOR_PICTURE" $(COMPARATOR_GDS) $(COMPARATOR_LYP) $(COMPARATOR_PNG)
+	$(RULES_PYTHON) tools/layout_picture.py $(COMPARATOR_GDS) $(COMPARATOR_LYP) $(COMPARATOR_PNG) 800 600

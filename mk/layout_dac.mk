@@ -43,19 +43,6 @@ $(DAC_GDS): layout/csar_dac.tcl layout/csar_dac_map.txt
 DAC_PNG := doc/csar_dac_layout.png
 DAC_LYP := $(DAC_KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
-define DAC_PICTURE
-import sys
-import klayout.lay as lay
-gds, lyp, png = sys.argv[1:4]
-view = lay.LayoutView()
-view.load_layout(gds, 0)
-view.load_layer_props(lyp)
-view.max_hier()
-view.zoom_fit()
-view.save_image(png, 1600, 320)
-endef
-export DAC_PICTURE
-
 .PHONY: layout_dac_png
 layout_dac_png: $(DAC_GDS)
-	$(DAC_PYTHON) -c "$$DAC_PICTURE" $(DAC_GDS) $(DAC_LYP) $(DAC_PNG)
+	$(DAC_PYTHON) tools/layout_picture.py $(DAC_GDS) $(DAC_LYP) $(DAC_PNG) 1600 320
