@@ -60,17 +60,29 @@ convert: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ runs whole.  The check passes only on exit
-# status 0 with a last line that begins SIGNOFF PASS or SIGNOFF OPEN; the
-# verdict line carries the design's name and counts after those words.
+# ----------------------------------------------------------------------------
+# Longer runs outside CI, recorded in doc/
+# ----------------------------------------------------------------------------
+-include mk/error_budget.mk mk/crossings.mk
+
+# Every configuration in signoff/ runs whole, all three at once so that the
+# long converter runs overlap the block configurations. The check passes
+# only on exit status 0 with a last line that begins SIGNOFF PASS or
+# SIGNOFF OPEN; the verdict line carries the design's name and counts after
+# those words.
 check: all layout_rules
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	@status=0; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	@status=0; jobs=""; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config > $$log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $$configs; do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > $$log 2>&1 || status=1; \
 	  cat $$log; \
 	  case "$$(tail -n 1 $$log)" in \
 	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \

@@ -193,6 +193,28 @@ voltage. The bit line voltage is set by each pair's cascode, not by DUMP, so
 DUMP needs only to keep the off switches saturated, and a diode-connected
 NMOS now sinks the dump current.
 
+3.3 Reset switch charge on COMP
+-------------------------------
+
+At the fast corner the eight codes read up to 2 LSB low, which the error
+budget by source (doc/error_budget.md) did not explain. The comparator
+bench at fast, on the extracted views, took 380 ns to resolve its +1.78 nA
+trial, and 120 ns with minimum reset switches on the schematic, so about
+1.2 nA worked against every positive difference. When RST falls the
+reset PMOS, 0.3 um by 0.5 um with about 0.6 V of overdrive at the fast
+corner's trip voltage, leaves its channel charge on COMP, while the NMOS
+beside it is barely on at that voltage and cancels little. The charge lifts
+COMP as a DAC current larger than the held one would, so codes read low,
+most at fast and least at slow, where the overdrive is 0.2 V.
+
+Both reset switches are now 0.15 um by 0.13 um, which the 6 ns reset
+settling of the diode-connected first stage allows. The layout keeps the
+old contact pitch with the short gate centred in diffusion. In runs at fast
+on the work tree after run C, switches of 0.15 um by 0.5 um took 260 ns on
+the same trial, and with the minimum switches on the schematic the whole
+converter read every code of the eight-point set within 1 LSB (858.2 nA
+reads 214), where it had read 213.
+
 4. Simulation
 =============
 
@@ -225,6 +247,18 @@ an absolute tolerance of 1e-13 also run through, at about 70% of that time,
 and the power and wakeup_gates benches now use them. With pivrel=0.1 added,
 the standby operating point of the power deck failed gmin and source
 stepping, so pivrel is left at its default.
+
+Started from standby, the power deck has not yet reached its first frame.
+With the gate netlist as transistors, runs at tt on the work tree after
+run C stopped with a time step too small on the analog supply node: at the
+first clock edge with VDDA and VDDD behind 10 Ohm and 100 pF under
+reltol=1e-3, abstol=1e-13 and chgtol=1e-16, and at the same edge with
+Norton sources and 0 V meters; at EN's rise under the default abstol and
+chgtol with either supply; and at the second clock edge under reltol=1e-4,
+abstol=1e-14 and chgtol=1e-17 with Norton sources. Each run spent 3 to 8
+minutes of CPU on the 250 us of standby before it stopped. The power row
+stays open with its figure of run B, taken from the operating point with EN
+high.
 
 4.3 Wake-up count
 -----------------
@@ -268,20 +302,47 @@ EN high, which reltol=1e-4 needs there).
 4.6 Cost of the whole-converter benches
 ---------------------------------------
 
-With reltol=1e-3 a clock of the whole converter under d_cosim costs about
-5 s of CPU at tt on an idle machine, and the start from standby, with the
-clock held for 248 us, about 30 s. Setting xtrtol or trtol in the control
-section between two resumes did not change the number of time points, so
-the XSPICE limit on trtol stays. The eight-point set and the frames after
-full scale are therefore two benches, convert and convert_step. With the
-drawn DAC and comparator extracted and the machine loaded, run C still
-printed 13 to 32 minutes of analysis time for each of them, over the
-15-minute budget of one run, which stays open. The product's 1024-clock
-wake-up count and the frame length, a logic sequence, run on the RTL and
-on the gate netlist in Icarus (tb/wakeup_count.sv) instead of on
-transistors, where the count cost 26 minutes. tb/wakeup_gates.spice still
-checks the reset release on the gate netlist as transistors, at a 2 MHz
-clock.
+A clock of the whole converter under d_cosim costs 150 to 230 time points,
+three quarters of them within a few nanoseconds of a clock edge, where
+the clock buffer, the synchronisers, the clamps and the DAC drivers switch
+one after another. PSP through OSDI has no bypass, so every time point
+costs about four Newton iterations over every transistor; a tighter or
+looser trtol, trapezoidal integration, KLU and a shorter controller delay
+did not lower the count or stopped the run (xtrtol=7 and chgtol=1e-13 each
+stopped with a time step too small). The cost was therefore taken out of
+the netlist and the benches, without a change of tolerance.
+
+* Arrays of unit devices that share all four nodes in csar_bias and
+  csar_memory are one instance each with m, 138 instances to 44 and 89 to
+  58. The kit scales mismatch by m, and an operating point of bias and
+  memory agreed with the arrays to six digits.
+* The controller's bench view drives its outputs from the bridges, without
+  29 kit buffers; the standby and power benches run the gate netlist.
+* csar_power no longer clamps B and BN (Section 5.2), 16 gates fewer.
+* The controller waits in reset in cycle 0, so its first frame runs from
+  reset release. The convert benches step IIN just after the next frame
+  edge, 11.5 clocks after the clock starts, where they waited 15, and stop
+  once the last code is read. convert_step takes its first full-scale frame
+  from the frame at reset release. sample_hold tabulates one frame and
+  power averages over the frame from reset release.
+* The comparator bench keeps RST high outside the two cycles of each frame
+  that hold a trial, so the comparator decides about 17 times in a run
+  rather than 72.
+* memory_offset runs with a maximum step of 100 ns rather than 20 ns. At
+  tt without mismatch it read 0.1794 LSB (worst -0.718 nA) against
+  0.1805 LSB (-0.722 nA), in 11.7 s of CPU against 37.0 s.
+
+The CPU times that /usr/bin/time gave for runs of the work tree after run C
+at tt, with seven other runs sharing the machine, were 11.4 minutes for
+convert, 6.3 for convert_step at fast, 4.4 for sample_hold at fast and 3.8
+for the comparator at slow; run C printed 30, 15, 20 and 20 minutes of
+ngspice analysis time. That figure is not CPU time: it also counts the
+time a run waits for a core, so runs on a shared machine print more than
+they use. The product's 1024-clock wake-up count and the frame length, a
+logic sequence, run on the RTL and on the gate netlist in Icarus
+(tb/wakeup_count.sv) instead of on transistors, where the count cost 26
+minutes. tb/wakeup_gates.spice still checks the reset release on the gate
+netlist as transistors, at a 2 MHz clock.
 
 5. Controller clamps
 ====================
@@ -300,12 +361,25 @@ The gate-line loop, whose reference node carries 12 pF, took some 50 us to
 remove it. This was the slow line behind the first frames' errors after a
 settled bias.
 
-The clamps now hold the controller's reset levels instead of zeros: SAMPLE,
+The clamps then held the controller's reset levels instead of zeros: SAMPLE,
 RST and BN high through OR gates, CONV, B, DOUT and DRDY low through AND
-gates. The DAC then steers into DUMP, the memory tracks IIN and the
+gates (Section 5.2 later removed the B and BN clamps). The DAC then steers into DUMP, the memory tracks IIN and the
 comparator sits in reset while the bias settles, so nothing moves at reset
 release. The same start then read all eight inputs and both frames after
 full scale without error at tt, from the first whole frame.
+
+5.2 B and BN without clamps
+---------------------------
+
+The change review summed the standby operating points leaf by leaf to
+about 295 nW at the fast corner, 119 nW of it in the 28 clamps, and found
+that the 16 on B and BN hold no level that matters. In standby VDDL is
+discharged, so the logic's outputs sit at VSS with both of its rails there,
+and every DAC bit line is tied by its own standby PMOS. Once EN rises and
+VDDL is up, the logic in reset drives B low and BN high itself, the levels
+that Section 5.1 needs while the bias settles. The B and BN clamps are
+removed. SAMPLE, CONV, RST, DOUT and DRDY keep theirs, since the memory,
+the comparator and the pins need their levels.
 
 6. Build and check
 ==================

@@ -276,3 +276,78 @@ block benches named beside them.
      - None needed here; DRDY pulses in every frame.
      - wakeup (gate netlist in Icarus).
 
+
+4. Review of the changed design
+===============================
+
+The changes of architecture since the plan (the start from standby with its
+standby ties, the reset-level clamps in csar_power, and the memory's
+cascode amplifier with its input bias cancelled by two sources that take
+turns) were read by one reader who had only the specification and the
+changed schematics, netlists, controller and convert bench. The reader
+worked cases by hand and with operating points, DC sweeps and AC runs of
+single leaf cells, and ran no transient. The findings are listed in the
+table below, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Standby at ff, 1.32 V and 70 C sums to about 295 nW against 300 nW,
+       119 nW of it in the 28 clamps, 16 of which (B and BN) hold no level
+       that matters.
+     - Margin
+     - The B and BN clamps are removed (doc/design_notes.rst 5.2).
+     - standby at fast; the crossing runs (doc/crossings.md).
+   * - D2
+     - reltol=1e-3 allows the held gate to settle 1.1 to 1.8 LSB short at
+       full scale, which weakens the evidence for the 1 LSB codes row.
+     - Margin
+     - None. The held current read as sample_hold reads it agreed within
+       0.01 nA between reltol=1e-4 and 1e-3 at tt and slow.
+     - doc/design_notes.rst 4.5 (W5).
+   * - D3
+     - At 200 kS/s the input node, with the bench's 1 pF, settles to about
+       2 LSB at tt and 3 LSB at ff 70 C after a full-scale to zero step.
+     - Note
+     - None; 200 kS/s is a stretch row.
+     - convert_200k at tt.
+   * - D4
+     - With IUNIT missing the converter reads 255 for any input above zero
+       and DRDY still pulses.
+     - Note
+     - None; the behaviour is stated for the datasheet's abnormal use.
+     - Not covered by a bench.
+   * - D5
+     - The memory's wake latch never changes the gate switch, since the
+       clamps hold SAMPLE high at every rise of EN.
+     - Note
+     - None; it costs two gates and no static current.
+     - Not covered by a bench.
+   * - D6
+     - The memory adds 14.8 pF to VBP and costs the gate-line loop about
+       7 degrees of phase margin; the bias benches carry only the DAC.
+     - Note
+     - None yet; at least 54 degrees remain at every corner by the
+       reviewer's AC runs.
+     - Pending item bias_startup_load.
+   * - D7
+     - The cascode regulator takes nearer 0.2 us than 0.1 us to recover
+       after COMP falls to VSS.
+     - Note
+     - The schematic's note now says 0.1 to 0.2 us; the 500 ns reset
+       covers it at 100 kS/s.
+     - comparator (recovery trials) and convert.
+   * - D8
+     - No transistor bench starts with the clock already running or drops
+       EN mid-frame.
+     - Note
+     - None at transistor level; the logic bench around the model will
+       drop EN mid-frame.
+     - Pending item logic_bench.

@@ -67,10 +67,12 @@ proc port_label {name index layer x1 y1 x2 y2} {
 # MOS strip
 # ----------------------------------------------------------------------------
 # One diffusion strip centred on yc, drawn left to right from x0. Items
-# alternate contact names and gates {name l w}. A contact region is as tall
-# as its widest neighbour, and at least 0.30 for its contact; beside a
-# narrower gate it keeps that gate's width for 0.07 (a dogbone). Gates get
-# 0.18 end caps. Returns {contact centres} {gate {x1 x2}} {region {y1 y2}}.
+# alternate contact names and gates {name l w ?pitch?}. A contact region is
+# as tall as its widest neighbour, and at least 0.30 for its contact; beside
+# a narrower gate it keeps that gate's width for 0.07 (a dogbone). Gates get
+# 0.18 end caps. A pitch longer than l keeps the contacts where a gate of
+# that length would put them, with the gate centred between. Returns
+# {contact centres} {gate {x1 x2}} {region {y1 y2}}.
 proc strip {kind x0 yc items} {
     if {$kind eq "n"} {
         set diff ndiff;  set cont ndiffc;  set channel nmos
@@ -109,14 +111,22 @@ proc strip {kind x0 yc items} {
         lappend regions  [list [q [expr {$y1 + 0.07}]] [q [expr {$y2 - 0.07}]]]
         set x $x_end
         if {$i < $count - 1} {
-            lassign [lindex $items [expr {$i + 1}]] name length width
+            lassign [lindex $items [expr {$i + 1}]] name length width pitch
+            if {$pitch eq ""} {
+                set pitch $length
+            }
             set g1 [expr {$yc - $width / 2.0}]
             set g2 [expr {$yc + $width / 2.0}]
-            rect $channel $x $g1 [expr {$x + $length}] $g2
-            rect poly $x [expr {$g1 - 0.18}] [expr {$x + $length}] $g1
-            rect poly $x $g2 [expr {$x + $length}] [expr {$g2 + 0.18}]
-            lappend gates [list [q $x] [q [expr {$x + $length}]]]
-            set x [expr {$x + $length}]
+            # a gate shorter than its pitch sits centred in diffusion
+            set gx [expr {$x + ($pitch - $length) / 2.0}]
+            if {$pitch > $length} {
+                rect $diff $x $g1 [expr {$x + $pitch}] $g2
+            }
+            rect $channel $gx $g1 [expr {$gx + $length}] $g2
+            rect poly $gx [expr {$g1 - 0.18}] [expr {$gx + $length}] $g1
+            rect poly $gx $g2 [expr {$gx + $length}] [expr {$g2 + 0.18}]
+            lappend gates [list [q $gx] [q [expr {$gx + $length}]]]
+            set x [expr {$x + $pitch}]
         }
     }
     return [list $contacts $gates $regions]
@@ -153,6 +163,10 @@ proc gate_pad {gate y_edge y_contact} {
         rect poly $x1 $y_edge $x2 [expr {$c2 + 0.07}]
     } else {
         rect poly $x1 [expr {$c1 - 0.07}] $x2 $y_edge
+    }
+    # a gate narrower than the contact gets a pad that encloses it
+    if {$x2 - $x1 < 0.30} {
+        rect poly [expr {$xc - 0.15}] [expr {$c1 - 0.07}] [expr {$xc + 0.15}] [expr {$c2 + 0.07}]
     }
     rect polycont [expr {$xc - 0.08}] $c1 [expr {$xc + 0.08}] $c2
     rect metal1 [expr {$xc - 0.13}] [expr {$y_contact - 0.175}] [expr {$xc + 0.13}] [expr {$y_contact + 0.175}]
@@ -252,7 +266,7 @@ hwire metal2 [expr {$n1_left - 0.10}] [expr {$n1_right + 0.10}] $vbn_y 0.20
 set pmos_row {
     VDDA {MT3 1 0.15} N3 {MP3 1 0.15} VDDA {MT2 1 0.15} N2 {MP2 1 0.15}
     VDDA {MT1 1 0.15} N1 {MP1 0.5 0.5} VDDA {MTC 2 0.15} COMP
-    {MRP 0.5 0.3} N1
+    {MRP 0.13 0.15 0.5} N1
 }
 lassign [strip p $x0 $row_p $pmos_row] p_contacts p_gates p_regions
 set p_names {}
@@ -335,7 +349,7 @@ via1 $n3_c $row_c
 via1 $n2_c $row_c
 
 # reset NMOS under the reset PMOS, COMP on the left, N1 on the right
-lassign [strip n [expr {$comp_p - 0.15}] $row_reset {COMP {MRN 0.5 0.3} N1}] r_contacts r_gates r_regions
+lassign [strip n [expr {$comp_p - 0.15}] $row_reset {COMP {MRN 0.13 0.15 0.5} N1}] r_contacts r_gates r_regions
 set rst_y [expr {$row_reset - 0.15 - 0.22}]
 set mrn_x [gate_pad [lindex $r_gates 0] [expr {$row_reset - 0.15}] $rst_y]
 lassign $r_contacts comp_r n1_r

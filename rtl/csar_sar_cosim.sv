@@ -4,8 +4,8 @@
 // The vlnggen script of ngspice orders the ports of the top module by its
 // own rules, so the controller is wrapped with one input and one output
 // vector. d_cosim maps the first node of each list to the most significant
-// bit. The analog benches build it with CSAR_WAKE_BITS set to 4, a wake-up
-// of 16 clocks, because ngspice spends seconds on every clock at transistor
+// bit. The analog benches build it with CSAR_WAKE_BITS set to 2, a wake-up
+// of 4 clocks, because ngspice spends seconds on every clock at transistor
 // level; without the define it is the product's 1024.
 
 `ifndef CSAR_WAKE_BITS

@@ -29,18 +29,16 @@ Xcomparator  COMP DUMP RST ENI DEC VBN VDDA VDDD VSS csar_comparator
 * ----------------------------------------------------------------------------
 * Controller and its power switch
 * ----------------------------------------------------------------------------
+* B and BN drive the DAC straight from the logic; csar_power clamps the rest
 Xsar         CLKI RSTN DEC SAMPLE_L CONV_L RST_L
-+            B_L7 B_L6 B_L5 B_L4 B_L3 B_L2 B_L1 B_L0
-+            BN_L7 BN_L6 BN_L5 BN_L4 BN_L3 BN_L2 BN_L1 BN_L0
++            B7 B6 B5 B4 B3 B2 B1 B0
++            BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 +            DOUT_L7 DOUT_L6 DOUT_L5 DOUT_L4 DOUT_L3 DOUT_L2 DOUT_L1 DOUT_L0
 +            DRDY_L VDDL VSS csar_sar
 
 Xpower       VDDD VSS ENI CLKI VDDL RSTN SAMPLE_L CONV_L RST_L
-+            B_L7 B_L6 B_L5 B_L4 B_L3 B_L2 B_L1 B_L0
-+            BN_L7 BN_L6 BN_L5 BN_L4 BN_L3 BN_L2 BN_L1 BN_L0
 +            DOUT_L7 DOUT_L6 DOUT_L5 DOUT_L4 DOUT_L3 DOUT_L2 DOUT_L1 DOUT_L0
-+            DRDY_L SAMPLE CONV RST B7 B6 B5 B4 B3 B2 B1 B0
-+            BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
++            DRDY_L SAMPLE CONV RST
 +            DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY csar_power
 
 * ----------------------------------------------------------------------------

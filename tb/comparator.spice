@@ -31,15 +31,15 @@ Rin      iin        0 10G
 * Logic through 1 kOhm into kit buffers
 * ----------------------------------------------------------------------------
 * Frames repeat every 10 us from t = 0: SAMPLE high to 1.5 us, CONV high
-* from 2 us, RST high in cycles 0 and 1 and in the first half of the rest.
+* from 2 us. RST is high in the first half of cycles 2 and 3, where every
+* trial falls, and low in their second half. The comparator waits in reset
+* through the other cycles, where the converter would run its later bits;
+* their decisions would cost time points and bear on no trial.
 Venable  en_src     0 {vddd}
 Vsample  sample_src 0 PULSE({vddd} 0 1.5u 2n 2n 8.498u 10u)
 Vconv    conv_src   0 PULSE(0 {vddd} 2u 2n 2n 7.998u 10u)
 Vrst     rst_src    0 PWL(0 {vddd} 2.5u {vddd} 2.502u 0 3u 0 3.002u {vddd} 3.5u {vddd} 3.502u 0
-+ 4u 0 4.002u {vddd} 4.5u {vddd} 4.502u 0 5u 0 5.002u {vddd} 5.5u {vddd} 5.502u 0
-+ 6u 0 6.002u {vddd} 6.5u {vddd} 6.502u 0 7u 0 7.002u {vddd} 7.5u {vddd} 7.502u 0
-+ 8u 0 8.002u {vddd} 8.5u {vddd} 8.502u 0 9u 0 9.002u {vddd} 9.5u {vddd} 9.502u 0
-+ 9.998u 0 10u {vddd}) r=0
++ 4u 0 4.002u {vddd} 10u {vddd}) r=0
 * DAC codes from 20 us: frames 0 to 2 code 128 in cycle 2; frame 3 code
 * 255 then 128; frame 4 code 0 then 128; frame 5 code 0; frame 6 code 255.
 Vbit7    bit7_src   0 PWL(0 0 22u 0 22.002u {vddd} 23u {vddd} 23.002u 0 32u 0 32.002u {vddd}
@@ -116,7 +116,7 @@ save v(comp) v(dec) v(rst) v(vddd) i(vmemory_out) i(vdac_comp)
 
 * frame 0 measures the offset of the held current at IIN = 510 nA
 stop when time > 22.49u
-tran 10n 90u 0 20n
+tran 10n 84u 0 20n
 let n      = length(time) - 1
 let held   = i(vmemory_out)[n]
 let dac128 = -i(vdac_comp)[n]

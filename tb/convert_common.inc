@@ -5,11 +5,15 @@
 * corner: EN low, the clock held low and the controller in reset. EN rises
 * at 2 us, and the clock starts once the bias has settled, so the start-up
 * costs few time points. The controller is the bench build with a 4-clock
-* wake-up. The control section finds the first frame edge from SAMPLE and
-* steps IIN at every later frame edge, through the eight-point set or,
-* with step = 1, from full scale to 10.9 nA and to 0. Each result is read
-* at the DRDY pulse of the next frame. The including deck sets the clock
-* period and step.
+* wake-up. It waits in reset in cycle 0, so its first frame runs from the
+* clock edge that releases reset, two synchroniser clocks after the clock
+* starts, and converts the input held at the pin since the start. The
+* control section finds the next frame edge, where SAMPLE rises 11.5
+* clocks after the clock starts, and steps IIN just after it and after
+* every later edge: through the eight-point set or, with step = 1, from the
+* full scale held through the first frame to 10.9 nA, back to full scale
+* and to 0. Each result is read at the DRDY pulse of the next frame. The
+* including deck sets the clock period and step.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
@@ -18,9 +22,10 @@
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
 
 * The transient in standby stops with a time step too small at the slow
-* corner under reltol=1e-4; doc/design_notes.rst 4.5 gives the runs that
-* show the codes and the held current unchanged under 1e-3.
-.options reltol=1e-3
+* corner under reltol=1e-4, and at EN's rise at the fast corner under the
+* default vntol of 1 uV. doc/design_notes.rst 4.5 gives the runs that
+* compare the codes and the held current under these settings.
+.options reltol=1e-3 vntol=1e-5
 
 .param   enable_at = 2u
 .param   clock_at  = 250u
@@ -75,18 +80,20 @@ set num_threads=1
 save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy) v(xadc.sample) v(vddd) v(vdda) v(xadc.vbp)
 let frame = 10 * period
 
-* inputs in nA, one a frame from the first whole frame; group 1 is the
-* eight-point set, group 2 the frames right after full scale, where the
-* cut frame at reset release converts the first input too
+* inputs in nA, one a frame from the second frame on, and the input held
+* from the start; group 1 is the eight-point set, group 2 the frames right
+* after full scale
 if step eq 0
+  let held_na = 10.9
   compose inputs values 10.9 1013.3 147.3 858.2 289.7 712.9 433.1 571.4
   compose groups values 1 1 1 1 1 1 1 1
 else
-  compose inputs values 1013.3 10.9 1013.3 0
-  compose groups values 0 2 0 2
+  let held_na = 1013.3
+  compose inputs values 10.9 1013.3 0
+  compose groups values 2 0 2
 end
 let frames = length(inputs)
-let value = inputs[0] * 1e-9
+let value = held_na * 1e-9
 alter Iin dc = $&value
 
 * bias up before the clock starts, read as the gate line's drop below VDDA
@@ -96,17 +103,19 @@ tran 20n 1 0 50n
 let bias_on_mv = (v(vdda)[length(time) - 1] - v(xadc.vbp)[length(time) - 1]) * 1000
 echo "bias_on_mv = $&bias_on_mv"
 
-* first whole frame: SAMPLE is held high through reset, falls in the cut
-* frame after reset release and rises again at the first frame edge
-let probe = clock_at + 1.5 * frame
+* second frame edge: SAMPLE is held high through reset, falls in the first
+* frame and rises again 11.5 clocks after the clock starts; a later edge
+* leaves no rise to find and voids the run
+let probe = clock_at + 11.6 * period
 delete all
 stop when time > $&probe
 resume
 let half = 0.5 * v(vddd)[0]
 meas tran edge0 when v(xadc.sample)=$&half rise=1 from=$&clock_on
+let value = inputs[0] * 1e-9
+alter Iin dc = $&value
 
-* IIN steps just after each frame edge; the first input is the source's
-* own value
+* IIN steps just after each later frame edge
 let k = 1
 while k lt frames
   delete all
@@ -118,9 +127,9 @@ while k lt frames
   let k = k + 1
 end
 
-* run past the last result
+* run just past the last result
 delete all
-let tstop = edge0 + (frames + 1) * frame + period
+let tstop = edge0 + frames * frame + 0.6 * period
 stop when time > $&tstop
 resume
 

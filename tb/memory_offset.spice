@@ -61,13 +61,14 @@ Cwire    vbnc  0 20f
 * Run and table
 * ----------------------------------------------------------------------------
 * The table starts 1 us before the first frame; tools/memory_offset.py
-* reads it.
+* reads it. A maximum step of 100 ns read the offset within 0.01 nA of a
+* 20 ns one at tt, at a third of the CPU time (doc/design_notes.rst 4.6).
 .control
 set num_threads=1
 save i(vcomp) @iin[current] v(conv) v(vddd) v(vbp) v(vdda)
 let table_at = frames_at - 1u
 let stop_at  = frames_at + 30u
-tran 20n $&stop_at $&table_at 20n
+tran 20n $&stop_at $&table_at 100n
 
 * bias up before the first frame, read as VBP's drop below VDDA
 let bias_on_mv = (v(vdda)[0] - v(vbp)[0]) * 1000

@@ -5,7 +5,10 @@
 * The controller is its synthesised netlist of kit cells behind csar_power.
 * The converter starts in standby, EN rises at 2 us and the clock starts
 * once the bias has settled. Power is averaged over the first whole frame,
-* since the gate netlist costs about a minute of CPU for each clock.
+* since the gate netlist costs about half a minute of CPU for each clock.
+* That frame starts at the clock edge that releases reset: the controller
+* waits in reset in cycle 0, so cycles 1 to 9 follow at once and the frame
+* ends at the first rise of SAMPLE.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
@@ -21,8 +24,15 @@
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------
-Vdda     vdda       0 {vdd}
-Vddd     vddd       0 {vddd}
+* Ideal sources behind 10 Ohm with 100 pF of decoupling. With the source on
+* the supply node, the standby transient stops on its branch current before
+* EN rises. Averaged over a frame the decoupling adds nothing.
+Vdda     vdda_source 0    {vdd}
+Rdda     vdda_source vdda 10
+Cdda     vdda       0    100p
+Vddd     vddd_source 0    {vddd}
+Rddd     vddd_source vddd 10
+Cddd     vddd       0    100p
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T
@@ -52,13 +62,13 @@ Cdrdy    drdy       0 20f
 * Run and measurement
 * ----------------------------------------------------------------------------
 * The kit's flip-flops on a fed supply stop ngspice with a step too small at
-* clock edges under the default charge tolerance; tighter ones run. The
-* standby transient needs reltol=1e-3 at the slow corner, as in convert.
-.options abstol=1e-14 chgtol=1e-17
+* clock edges under the default charge tolerance; tighter ones run (design
+* notes, Section 4.2). reltol=1e-3 as in the convert benches.
+.options reltol=1e-3 abstol=1e-13 chgtol=1e-16
 
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(vdda) v(vddd) v(dout7) v(dout0) v(xadc.sample) v(xadc.vbp)
+save i(vdda) i(vddd) v(vdda_source) v(vddd_source) v(vdda) v(vddd) v(dout7) v(dout0) v(xadc.sample) v(xadc.vbp)
 let frame = 10 * period
 
 * bias up before the clock starts
@@ -68,27 +78,25 @@ tran 20n 1 0 50n
 let bias_on_mv = (v(vdda)[length(time) - 1] - v(xadc.vbp)[length(time) - 1]) * 1000
 echo "bias_on_mv = $&bias_on_mv"
 
-* one whole frame from the first frame edge, and the result it gives
-let probe = clock_at + 1.5 * frame
+* the first whole frame, which ends at the first rise of SAMPLE, two
+* synchroniser clocks and nine cycles after the clock starts; the result
+* is read in the next cycle
+let probe = clock_at + 12.6 * period
 delete all
 stop when time > $&probe
 resume
 let half = 0.5 * v(vddd)[0]
 meas tran edge0 when v(xadc.sample)=$&half rise=1 from=$&clock_on
-let tstop = edge0 + frame + period
-delete all
-stop when time > $&tstop
-resume
-let start = edge0
-let end = edge0 + frame
-let read = edge0 + frame + 0.5 * period
+let start = edge0 - frame
+let end = edge0
+let read = edge0 + 0.5 * period
 meas tran current_a avg i(vdda) from=$&start to=$&end
 meas tran current_d avg i(vddd) from=$&start to=$&end
 meas tran code_msb  find v(dout7) at=$&read
 meas tran code_lsb  find v(dout0) at=$&read
-let power_uw = -(current_a * v(vdda)[0] + current_d * v(vddd)[0]) * 1e6
-let analog_uw = -current_a * v(vdda)[0] * 1e6
-let logic_uw  = -current_d * v(vddd)[0] * 1e6
+let power_uw = -(current_a * v(vdda_source)[0] + current_d * v(vddd_source)[0]) * 1e6
+let analog_uw = -current_a * v(vdda_source)[0] * 1e6
+let logic_uw  = -current_d * v(vddd_source)[0] * 1e6
 echo "power_uw = $&power_uw"
 echo "analog_uw = $&analog_uw"
 echo "logic_uw = $&logic_uw"

@@ -6,8 +6,10 @@
 * excursions while the memory holds. The clock runs at 800 kHz here, so the
 * hold from SAMPLE falling to the last reset of the frame lasts 10.6 us.
 * The converter starts in standby, EN rises at 2 us and the clock starts
-* once the bias has settled. The table begins two frames after the clock
-* starts, past the frame cut by reset release. tools/hold_error.py reads the
+* once the bias has settled. The controller waits in reset in cycle 0, so
+* the first frame runs from the clock edge that releases reset and the
+* second starts with SAMPLE rising 11.5 clocks after the clock starts. The
+* table covers that second frame alone. tools/hold_error.py reads the
 * memory device's current, its drain and its saturation voltage from it.
 
 .include build/kit_cells.spice
@@ -16,10 +18,8 @@
 .include spice/csar_adc.spice
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
 
-* The transient in standby stops with a time step too small at the slow
-* corner under reltol=1e-4, as in the convert benches (design notes,
-* Section 4.5).
-.options reltol=1e-3
+* Tolerances as in the convert benches (design notes, Section 4.5)
+.options reltol=1e-3 vntol=1e-5
 
 .param    period    = 1.25u
 .param    enable_at = 2u
@@ -65,15 +65,15 @@ Cdrdy    drdy       0 20f
 * ----------------------------------------------------------------------------
 * Run and table
 * ----------------------------------------------------------------------------
-* The table covers two and a half frames from its start, so it holds one
-* whole hold with the SAMPLE edges on either side.
+* The table runs from half a clock before the second frame to just past
+* its last reset, so it holds one whole hold with the SAMPLE edges on
+* either side.
 .control
 set num_threads=1
 save @n.xadc.xmemory.xmm.nsg13_lv_nmos[ids] @n.xadc.xmemory.xmm.nsg13_lv_nmos[vdss]
 + v(xadc.xmemory.d) v(xadc.sample) v(xadc.rst) v(vddd) v(vdda) v(xadc.vbp)
-let frame    = 10 * period
-let table_at = clock_at + 2 * frame
-let stop_at  = table_at + 2.5 * frame
+let table_at = clock_at + 11 * period
+let stop_at  = clock_at + 22 * period
 tran 10n $&stop_at $&table_at 50n
 
 * bias up while it converts, read as the gate line's drop below VDDA

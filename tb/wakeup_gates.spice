@@ -31,11 +31,9 @@ Rdecision decision_source dec 1k
 * Circuit
 * ----------------------------------------------------------------------------
 Xpower vddd 0 en clk vddl rstn
-+ sample_l conv_l rst_l b_l7 b_l6 b_l5 b_l4 b_l3 b_l2 b_l1 b_l0
-+ bn_l7 bn_l6 bn_l5 bn_l4 bn_l3 bn_l2 bn_l1 bn_l0
++ sample_l conv_l rst_l
 + dout_l7 dout_l6 dout_l5 dout_l4 dout_l3 dout_l2 dout_l1 dout_l0 drdy_l
-+ sample conv rst b7 b6 b5 b4 b3 b2 b1 b0
-+ bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++ sample conv rst
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy
 + csar_power
 Xcontroller clk rstn dec

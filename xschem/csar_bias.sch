@@ -28,29 +28,29 @@ C {lab_pin.sym} 20 250 0 0 {name=l_MF_D sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -20 280 0 1 {name=l_MF_G sig_type=std_logic lab=IUNIT}
 C {lab_pin.sym} 20 310 0 0 {name=l_MF_S sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 280 0 0 {name=l_MF_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MTIB[3:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MTIB l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l_MTIB_3_0__D sig_type=std_logic lab=NG}
 C {lab_pin.sym} -20 420 0 1 {name=l_MTIB_3_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 450 0 0 {name=l_MTIB_3_0__S sig_type=std_logic lab=NIBM}
 C {lab_pin.sym} 20 420 0 0 {name=l_MTIB_3_0__B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MBIB[3:0] l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MBIB l=16u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l_MBIB_3_0__D sig_type=std_logic lab=NIBM}
 C {lab_pin.sym} -20 560 0 1 {name=l_MBIB_3_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 590 0 0 {name=l_MBIB_3_0__S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 560 0 0 {name=l_MBIB_3_0__B sig_type=std_logic lab=VSS}
 T {1:16 copy} 300 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MT1[15:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 0 {name=MT1 l=1u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l_MT1_15_0__D sig_type=std_logic lab=REF}
 C {lab_pin.sym} 320 0 0 1 {name=l_MT1_15_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 360 30 0 0 {name=l_MT1_15_0__S sig_type=std_logic lab=NR}
 C {lab_pin.sym} 360 0 0 0 {name=l_MT1_15_0__B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 140 0 0 {name=MB1[15:0] l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 140 0 0 {name=MB1 l=16u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 110 0 0 {name=l_MB1_15_0__D sig_type=std_logic lab=NR}
 C {lab_pin.sym} 320 140 0 1 {name=l_MB1_15_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 360 170 0 0 {name=l_MB1_15_0__S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 140 0 0 {name=l_MB1_15_0__B sig_type=std_logic lab=VSS}
 T {PMOS reference} 640 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MPU[15:0] l=16u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=MPU l=16u w=1.5u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 30 0 0 {name=l_MPU_15_0__D sig_type=std_logic lab=RB}
 C {lab_pin.sym} 660 0 0 1 {name=l_MPU_15_0__G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 700 -30 0 0 {name=l_MPU_15_0__S sig_type=std_logic lab=VDDA}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1040 250 0 0 {name=l_MSHT_D sig_type=std_logic lab=HS}
 C {lab_pin.sym} 1000 280 0 1 {name=l_MSHT_G sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1040 310 0 0 {name=l_MSHT_S sig_type=std_logic lab=NHT}
 C {lab_pin.sym} 1040 280 0 0 {name=l_MSHT_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 420 0 0 {name=MTHT[1:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 420 0 0 {name=MTHT l=1u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 390 0 0 {name=l_MTHT_1_0__D sig_type=std_logic lab=NHT}
 C {lab_pin.sym} 1000 420 0 1 {name=l_MTHT_1_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1040 450 0 0 {name=l_MTHT_1_0__S sig_type=std_logic lab=NHTM}
 C {lab_pin.sym} 1040 420 0 0 {name=l_MTHT_1_0__B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 560 0 0 {name=MBHT[1:0] l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 560 0 0 {name=MBHT l=16u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 530 0 0 {name=l_MBHT_1_0__D sig_type=std_logic lab=NHTM}
 C {lab_pin.sym} 1000 560 0 1 {name=l_MBHT_1_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1040 590 0 0 {name=l_MBHT_1_0__S sig_type=std_logic lab=VSS}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1040 1150 0 0 {name=l_MLF0_D sig_type=std_logic lab=F}
 C {lab_pin.sym} 1000 1120 0 1 {name=l_MLF0_G sig_type=std_logic lab=F}
 C {lab_pin.sym} 1040 1090 0 0 {name=l_MLF0_S sig_type=std_logic lab=FM}
 C {lab_pin.sym} 1040 1120 0 0 {name=l_MLF0_B sig_type=std_logic lab=FM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1260 0 0 {name=MPF[23:0] l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1260 0 0 {name=MPF l=0.6u w=0.15u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 1290 0 0 {name=l_MPF_23_0__D sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1000 1260 0 1 {name=l_MPF_23_0__G sig_type=std_logic lab=F}
 C {lab_pin.sym} 1040 1230 0 0 {name=l_MPF_23_0__S sig_type=std_logic lab=VBP}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1040 1370 0 0 {name=l_MSP_D sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1000 1400 0 1 {name=l_MSP_G sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1040 1430 0 0 {name=l_MSP_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 1400 0 0 {name=l_MSP_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1540 0 0 {name=MPD[5:0] l=16u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 1540 0 0 {name=MPD l=16u w=6u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 1570 0 0 {name=l_MPD_5_0__D sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1000 1540 0 1 {name=l_MPD_5_0__G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1040 1510 0 0 {name=l_MPD_5_0__S sig_type=std_logic lab=VDDA}
@@ -140,19 +140,19 @@ C {lab_pin.sym} 1380 250 0 0 {name=l_MSVC_D sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1340 280 0 1 {name=l_MSVC_G sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1380 310 0 0 {name=l_MSVC_S sig_type=std_logic lab=NVC}
 C {lab_pin.sym} 1380 280 0 0 {name=l_MSVC_B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MTVC[3:0] l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MTVC l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 390 0 0 {name=l_MTVC_3_0__D sig_type=std_logic lab=NVC}
 C {lab_pin.sym} 1340 420 0 1 {name=l_MTVC_3_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1380 450 0 0 {name=l_MTVC_3_0__S sig_type=std_logic lab=NVCM}
 C {lab_pin.sym} 1380 420 0 0 {name=l_MTVC_3_0__B sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 560 0 0 {name=MBVC[3:0] l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 560 0 0 {name=MBVC l=16u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 530 0 0 {name=l_MBVC_3_0__D sig_type=std_logic lab=NVCM}
 C {lab_pin.sym} 1340 560 0 1 {name=l_MBVC_3_0__G sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1380 590 0 0 {name=l_MBVC_3_0__S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 560 0 0 {name=l_MBVC_3_0__B sig_type=std_logic lab=VSS}
 T {NMOS lines} 1660 -120 0 0 0.4 0.4 {}
 T {VBNC: held at VSS; the memory regulates its own cascode} 1660 1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPN[7:0] l=16u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MPN l=16u w=1.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 30 0 0 {name=l_MPN_7_0__D sig_type=std_logic lab=NBL}
 C {lab_pin.sym} 1680 0 0 1 {name=l_MPN_7_0__G sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1720 -30 0 0 {name=l_MPN_7_0__S sig_type=std_logic lab=VDDA}

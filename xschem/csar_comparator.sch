@@ -73,18 +73,18 @@ C {lab_pin.sym} -20 900 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 930 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {load} 130 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1010 0 0 {name=MRN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1010 0 0 {name=MRN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 980 0 1 {name=l37 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} -20 1010 0 0 {name=l38 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 20 1040 0 1 {name=l39 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 1010 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {reset switch} 130 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MRP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset switch, minimum: its channel charge lands on COMP when RST falls} 130 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MRP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1150 0 1 {name=l41 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} -20 1120 0 0 {name=l42 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 20 1090 0 1 {name=l43 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 1120 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-T {reset switch} 130 1110 0 0 0.2 0.2 {}
+T {reset switch, minimum, as MRN} 130 1110 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1230 0 0 {name=xir VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 40 1230 0 1 {name=l45 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} -40 1230 0 0 {name=l46 sig_type=std_logic lab=RST}

@@ -73,54 +73,12 @@ C {lab_pin.sym} 40 1120 0 1 {name=l25 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -40 1120 0 0 {name=l26 sig_type=std_logic lab=EN}
 T {standby ties} 130 1110 0 0 0.2 0.2 {}
 T {memory and its J} 480 -50 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 20 0 0 {name=MJ1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 20 0 0 {name=MJ l=8u w=6u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -10 0 1 {name=l27 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 500 20 0 0 {name=l28 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 540 50 0 1 {name=l29 sig_type=std_logic lab=JS}
 C {lab_pin.sym} 540 20 0 1 {name=l30 sig_type=std_logic lab=VDDA}
-T {J, 256 nA in eight} 650 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 130 0 0 {name=MJ2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 100 0 1 {name=l31 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 130 0 0 {name=l32 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 160 0 1 {name=l33 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 130 0 1 {name=l34 sig_type=std_logic lab=VDDA}
-T {J} 650 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 240 0 0 {name=MJ3 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 210 0 1 {name=l35 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 240 0 0 {name=l36 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 270 0 1 {name=l37 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 240 0 1 {name=l38 sig_type=std_logic lab=VDDA}
-T {J} 650 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 350 0 0 {name=MJ4 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 320 0 1 {name=l39 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 350 0 0 {name=l40 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 380 0 1 {name=l41 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 350 0 1 {name=l42 sig_type=std_logic lab=VDDA}
-T {J} 650 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 460 0 0 {name=MJ5 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 430 0 1 {name=l43 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 460 0 0 {name=l44 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 490 0 1 {name=l45 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 460 0 1 {name=l46 sig_type=std_logic lab=VDDA}
-T {J} 650 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 570 0 0 {name=MJ6 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 540 0 1 {name=l47 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 570 0 0 {name=l48 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 600 0 1 {name=l49 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 570 0 1 {name=l50 sig_type=std_logic lab=VDDA}
-T {J} 650 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 680 0 0 {name=MJ7 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 650 0 1 {name=l51 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 680 0 0 {name=l52 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 710 0 1 {name=l53 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 680 0 1 {name=l54 sig_type=std_logic lab=VDDA}
-T {J} 650 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 790 0 0 {name=MJ8 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 760 0 1 {name=l55 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 500 790 0 0 {name=l56 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 540 820 0 1 {name=l57 sig_type=std_logic lab=JS}
-C {lab_pin.sym} 540 790 0 1 {name=l58 sig_type=std_logic lab=VDDA}
-T {J} 650 780 0 0 0.2 0.2 {}
+T {J, 256 nA, eight units} 650 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 900 0 0 {name=MJC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 870 0 1 {name=l59 sig_type=std_logic lab=JS}
 C {lab_pin.sym} 500 900 0 0 {name=l60 sig_type=std_logic lab=VBPC}
@@ -144,30 +102,12 @@ C {lab_pin.sym} 520 1200 0 1 {name=l71 sig_type=std_logic lab=G}
 C {lab_pin.sym} 520 1260 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {hold 0.8 pF} 650 1220 0 0 0.2 0.2 {}
 T {drain regulator} 1000 -50 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 20 0 0 {name=MAT1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 20 0 0 {name=MAT l=8u w=6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -10 0 1 {name=l73 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1020 20 0 0 {name=l74 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1060 50 0 1 {name=l75 sig_type=std_logic lab=AT}
 C {lab_pin.sym} 1060 20 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-T {tail, 110 nA in four: recovers in 0.1 us from COMP at VSS} 1170 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 130 0 0 {name=MAT2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 100 0 1 {name=l77 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1020 130 0 0 {name=l78 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1060 160 0 1 {name=l79 sig_type=std_logic lab=AT}
-C {lab_pin.sym} 1060 130 0 1 {name=l80 sig_type=std_logic lab=VDDA}
-T {tail} 1170 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 240 0 0 {name=MAT3 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 210 0 1 {name=l81 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1020 240 0 0 {name=l82 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1060 270 0 1 {name=l83 sig_type=std_logic lab=AT}
-C {lab_pin.sym} 1060 240 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-T {tail} 1170 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 350 0 0 {name=MAT4 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 320 0 1 {name=l85 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1020 350 0 0 {name=l86 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1060 380 0 1 {name=l87 sig_type=std_logic lab=AT}
-C {lab_pin.sym} 1060 350 0 1 {name=l88 sig_type=std_logic lab=VDDA}
-T {tail} 1170 340 0 0 0.2 0.2 {}
+T {tail, 110 nA, four units: recovers in 0.1 to 0.2 us from COMP at VSS} 1170 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 460 0 0 {name=MAG l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 1 {name=l89 sig_type=std_logic lab=AT}
 C {lab_pin.sym} 1020 460 0 0 {name=l90 sig_type=std_logic lab=G}
@@ -224,54 +164,12 @@ C {lab_pin.sym} 1580 490 0 1 {name=l123 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1580 460 0 1 {name=l124 sig_type=std_logic lab=VDDA}
 T {hold tie to the replica} 1690 450 0 0 0.2 0.2 {}
 T {replica} 2040 -50 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 20 0 0 {name=MRJ1 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 20 0 0 {name=MRJ l=8u w=6u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -10 0 1 {name=l125 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2060 20 0 0 {name=l126 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2100 50 0 1 {name=l127 sig_type=std_logic lab=JRS}
 C {lab_pin.sym} 2100 20 0 1 {name=l128 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 130 0 0 {name=MRJ2 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 100 0 1 {name=l129 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 130 0 0 {name=l130 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 160 0 1 {name=l131 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 130 0 1 {name=l132 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 240 0 0 {name=MRJ3 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 210 0 1 {name=l133 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 240 0 0 {name=l134 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 270 0 1 {name=l135 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 240 0 1 {name=l136 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 350 0 0 {name=MRJ4 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 320 0 1 {name=l137 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 350 0 0 {name=l138 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 380 0 1 {name=l139 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 350 0 1 {name=l140 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 460 0 0 {name=MRJ5 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 430 0 1 {name=l141 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 460 0 0 {name=l142 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 490 0 1 {name=l143 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 460 0 1 {name=l144 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 570 0 0 {name=MRJ6 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 540 0 1 {name=l145 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 570 0 0 {name=l146 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 600 0 1 {name=l147 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 570 0 1 {name=l148 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 680 0 0 {name=MRJ7 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 650 0 1 {name=l149 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 680 0 0 {name=l150 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 710 0 1 {name=l151 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 680 0 1 {name=l152 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 790 0 0 {name=MRJ8 l=8u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 760 0 1 {name=l153 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2060 790 0 0 {name=l154 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2100 820 0 1 {name=l155 sig_type=std_logic lab=JRS}
-C {lab_pin.sym} 2100 790 0 1 {name=l156 sig_type=std_logic lab=VDDA}
-T {replica J} 2210 780 0 0 0.2 0.2 {}
+T {replica J, eight units} 2210 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 900 0 0 {name=MRJC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 870 0 1 {name=l157 sig_type=std_logic lab=JRS}
 C {lab_pin.sym} 2060 900 0 0 {name=l158 sig_type=std_logic lab=VBPC}
@@ -285,54 +183,12 @@ C {lab_pin.sym} 2100 1040 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2100 1010 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {replica of the memory} 2210 1000 0 0 0.2 0.2 {}
 T {input bias IA} 2560 -50 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 20 0 0 {name=MBA1 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 20 0 0 {name=MBA l=16u w=12u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -10 0 1 {name=l165 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2580 20 0 0 {name=l166 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2620 50 0 1 {name=l167 sig_type=std_logic lab=BSA}
 C {lab_pin.sym} 2620 20 0 1 {name=l168 sig_type=std_logic lab=VDDA}
-T {IA, 256 nA in eight} 2730 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 130 0 0 {name=MBA2 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 100 0 1 {name=l169 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 130 0 0 {name=l170 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 160 0 1 {name=l171 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 130 0 1 {name=l172 sig_type=std_logic lab=VDDA}
-T {IA} 2730 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 240 0 0 {name=MBA3 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 210 0 1 {name=l173 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 240 0 0 {name=l174 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 270 0 1 {name=l175 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 240 0 1 {name=l176 sig_type=std_logic lab=VDDA}
-T {IA} 2730 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 350 0 0 {name=MBA4 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 320 0 1 {name=l177 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 350 0 0 {name=l178 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 380 0 1 {name=l179 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 350 0 1 {name=l180 sig_type=std_logic lab=VDDA}
-T {IA} 2730 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 460 0 0 {name=MBA5 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 430 0 1 {name=l181 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 460 0 0 {name=l182 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 490 0 1 {name=l183 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 460 0 1 {name=l184 sig_type=std_logic lab=VDDA}
-T {IA} 2730 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 570 0 0 {name=MBA6 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 540 0 1 {name=l185 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 570 0 0 {name=l186 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 600 0 1 {name=l187 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 570 0 1 {name=l188 sig_type=std_logic lab=VDDA}
-T {IA} 2730 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 680 0 0 {name=MBA7 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 650 0 1 {name=l189 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 680 0 0 {name=l190 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 710 0 1 {name=l191 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 680 0 1 {name=l192 sig_type=std_logic lab=VDDA}
-T {IA} 2730 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 790 0 0 {name=MBA8 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 760 0 1 {name=l193 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2580 790 0 0 {name=l194 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2620 820 0 1 {name=l195 sig_type=std_logic lab=BSA}
-C {lab_pin.sym} 2620 790 0 1 {name=l196 sig_type=std_logic lab=VDDA}
-T {IA} 2730 780 0 0 0.2 0.2 {}
+T {IA, 256 nA, eight units} 2730 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 900 0 0 {name=MBAC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 870 0 1 {name=l197 sig_type=std_logic lab=BSA}
 C {lab_pin.sym} 2580 900 0 0 {name=l198 sig_type=std_logic lab=VBPC}
@@ -340,54 +196,12 @@ C {lab_pin.sym} 2620 930 0 1 {name=l199 sig_type=std_logic lab=BA}
 C {lab_pin.sym} 2620 900 0 1 {name=l200 sig_type=std_logic lab=VDDA}
 T {IA cascode} 2730 890 0 0 0.2 0.2 {}
 T {input bias IB} 3080 -50 0 0 0.3 0.3 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 20 0 0 {name=MBB1 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 20 0 0 {name=MBB l=16u w=12u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 -10 0 1 {name=l201 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 3100 20 0 0 {name=l202 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3140 50 0 1 {name=l203 sig_type=std_logic lab=BSB}
 C {lab_pin.sym} 3140 20 0 1 {name=l204 sig_type=std_logic lab=VDDA}
-T {IB, 256 nA in eight} 3250 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 130 0 0 {name=MBB2 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 100 0 1 {name=l205 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 130 0 0 {name=l206 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 160 0 1 {name=l207 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 130 0 1 {name=l208 sig_type=std_logic lab=VDDA}
-T {IB} 3250 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 240 0 0 {name=MBB3 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 210 0 1 {name=l209 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 240 0 0 {name=l210 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 270 0 1 {name=l211 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 240 0 1 {name=l212 sig_type=std_logic lab=VDDA}
-T {IB} 3250 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 350 0 0 {name=MBB4 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 320 0 1 {name=l213 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 350 0 0 {name=l214 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 380 0 1 {name=l215 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 350 0 1 {name=l216 sig_type=std_logic lab=VDDA}
-T {IB} 3250 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 460 0 0 {name=MBB5 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 430 0 1 {name=l217 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 460 0 0 {name=l218 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 490 0 1 {name=l219 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 460 0 1 {name=l220 sig_type=std_logic lab=VDDA}
-T {IB} 3250 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 570 0 0 {name=MBB6 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 540 0 1 {name=l221 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 570 0 0 {name=l222 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 600 0 1 {name=l223 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 570 0 1 {name=l224 sig_type=std_logic lab=VDDA}
-T {IB} 3250 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 680 0 0 {name=MBB7 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 650 0 1 {name=l225 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 680 0 0 {name=l226 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 710 0 1 {name=l227 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 680 0 1 {name=l228 sig_type=std_logic lab=VDDA}
-T {IB} 3250 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3120 790 0 0 {name=MBB8 l=16u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3140 760 0 1 {name=l229 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3100 790 0 0 {name=l230 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 3140 820 0 1 {name=l231 sig_type=std_logic lab=BSB}
-C {lab_pin.sym} 3140 790 0 1 {name=l232 sig_type=std_logic lab=VDDA}
-T {IB} 3250 780 0 0 0.2 0.2 {}
+T {IB, 256 nA, eight units} 3250 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3120 900 0 0 {name=MBBC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 870 0 1 {name=l233 sig_type=std_logic lab=BSB}
 C {lab_pin.sym} 3100 900 0 0 {name=l234 sig_type=std_logic lab=VBPC}

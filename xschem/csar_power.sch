@@ -13,22 +13,6 @@ C {opin.sym} 1500 -1050 0 0 {name=p6 lab=RSTN}
 C {ipin.sym} -1500 -1020 0 0 {name=p7 lab=SAMPLE_L}
 C {ipin.sym} -1500 -990 0 0 {name=p8 lab=CONV_L}
 C {ipin.sym} -1500 -960 0 0 {name=p9 lab=RST_L}
-C {ipin.sym} -1500 -930 0 0 {name=p10 lab=B_L7}
-C {ipin.sym} -1500 -900 0 0 {name=p11 lab=B_L6}
-C {ipin.sym} -1500 -870 0 0 {name=p12 lab=B_L5}
-C {ipin.sym} -1500 -840 0 0 {name=p13 lab=B_L4}
-C {ipin.sym} -1500 -810 0 0 {name=p14 lab=B_L3}
-C {ipin.sym} -1500 -780 0 0 {name=p15 lab=B_L2}
-C {ipin.sym} -1500 -750 0 0 {name=p16 lab=B_L1}
-C {ipin.sym} -1500 -720 0 0 {name=p17 lab=B_L0}
-C {ipin.sym} -1500 -690 0 0 {name=p18 lab=BN_L7}
-C {ipin.sym} -1500 -660 0 0 {name=p19 lab=BN_L6}
-C {ipin.sym} -1500 -630 0 0 {name=p20 lab=BN_L5}
-C {ipin.sym} -1500 -600 0 0 {name=p21 lab=BN_L4}
-C {ipin.sym} -1500 -570 0 0 {name=p22 lab=BN_L3}
-C {ipin.sym} -1500 -540 0 0 {name=p23 lab=BN_L2}
-C {ipin.sym} -1500 -510 0 0 {name=p24 lab=BN_L1}
-C {ipin.sym} -1500 -480 0 0 {name=p25 lab=BN_L0}
 C {ipin.sym} -1500 -450 0 0 {name=p26 lab=DOUT_L7}
 C {ipin.sym} -1500 -420 0 0 {name=p27 lab=DOUT_L6}
 C {ipin.sym} -1500 -390 0 0 {name=p28 lab=DOUT_L5}
@@ -41,22 +25,6 @@ C {ipin.sym} -1500 -210 0 0 {name=p34 lab=DRDY_L}
 C {opin.sym} 1500 -180 0 0 {name=p35 lab=SAMPLE}
 C {opin.sym} 1500 -150 0 0 {name=p36 lab=CONV}
 C {opin.sym} 1500 -120 0 0 {name=p37 lab=RST}
-C {opin.sym} 1500 -90 0 0 {name=p38 lab=B7}
-C {opin.sym} 1500 -60 0 0 {name=p39 lab=B6}
-C {opin.sym} 1500 -30 0 0 {name=p40 lab=B5}
-C {opin.sym} 1500 0 0 0 {name=p41 lab=B4}
-C {opin.sym} 1500 30 0 0 {name=p42 lab=B3}
-C {opin.sym} 1500 60 0 0 {name=p43 lab=B2}
-C {opin.sym} 1500 90 0 0 {name=p44 lab=B1}
-C {opin.sym} 1500 120 0 0 {name=p45 lab=B0}
-C {opin.sym} 1500 150 0 0 {name=p46 lab=BN7}
-C {opin.sym} 1500 180 0 0 {name=p47 lab=BN6}
-C {opin.sym} 1500 210 0 0 {name=p48 lab=BN5}
-C {opin.sym} 1500 240 0 0 {name=p49 lab=BN4}
-C {opin.sym} 1500 270 0 0 {name=p50 lab=BN3}
-C {opin.sym} 1500 300 0 0 {name=p51 lab=BN2}
-C {opin.sym} 1500 330 0 0 {name=p52 lab=BN1}
-C {opin.sym} 1500 360 0 0 {name=p53 lab=BN0}
 C {opin.sym} 1500 390 0 0 {name=p54 lab=DOUT7}
 C {opin.sym} 1500 420 0 0 {name=p55 lab=DOUT6}
 C {opin.sym} 1500 450 0 0 {name=p56 lab=DOUT5}
@@ -136,7 +104,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 50 -750 0 0 {name=Xreset_inverse VDD=VDDD V
 C {lab_pin.sym} 10 -750 0 0 {name=l200 sig_type=std_logic lab=RSTN}
 C {lab_pin.sym} 90 -750 2 0 {name=l201 sig_type=std_logic lab=RESET}
 T {Output clamps} -1100 -550 0 0 0.5 0.5 {}
-T {Always-on gates hold every output at its reset level while RSTN is low: SAMPLE, RST and BN high, the rest low, so the DAC steers into DUMP and the memory tracks IIN while the bias settles.} -1100 -530 0 0 0.25 0.25 {}
+T {Always-on gates hold SAMPLE and RST high and CONV, DOUT and DRDY low while RSTN is low, so the memory tracks IIN and the comparator sits in reset while the bias settles. B and BN reach the DAC unclamped. In standby VDDL is discharged, so both sit at VSS while the DAC's bit lines are tied, and once VDDL is up the logic in reset drives B low and BN high, which steers the DAC into DUMP.} -1100 -530 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} -1000 -450 0 0 {name=Xclamp_sample VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -1060 -470 0 0 {name=l29 sig_type=std_logic lab=SAMPLE_L}
 C {lab_pin.sym} -1060 -430 0 0 {name=l30 sig_type=std_logic lab=RESET}
@@ -149,70 +117,6 @@ C {sg13g2_stdcells/sg13g2_or2_1.sym} -1000 -250 0 0 {name=Xclamp_rst VDD=VDDD VS
 C {lab_pin.sym} -1060 -270 0 0 {name=l35 sig_type=std_logic lab=RST_L}
 C {lab_pin.sym} -1060 -230 0 0 {name=l36 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} -940 -250 2 0 {name=l37 sig_type=std_logic lab=RST}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 -150 0 0 {name=Xclamp_b7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -1060 -170 0 0 {name=l38 sig_type=std_logic lab=B_L7}
-C {lab_pin.sym} -1060 -130 0 0 {name=l39 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -940 -150 2 0 {name=l40 sig_type=std_logic lab=B7}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 -50 0 0 {name=Xclamp_b6 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -1060 -70 0 0 {name=l41 sig_type=std_logic lab=B_L6}
-C {lab_pin.sym} -1060 -30 0 0 {name=l42 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -940 -50 2 0 {name=l43 sig_type=std_logic lab=B6}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 50 0 0 {name=Xclamp_b5 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -1060 30 0 0 {name=l44 sig_type=std_logic lab=B_L5}
-C {lab_pin.sym} -1060 70 0 0 {name=l45 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -940 50 2 0 {name=l46 sig_type=std_logic lab=B5}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -1000 150 0 0 {name=Xclamp_b4 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -1060 130 0 0 {name=l47 sig_type=std_logic lab=B_L4}
-C {lab_pin.sym} -1060 170 0 0 {name=l48 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -940 150 2 0 {name=l49 sig_type=std_logic lab=B4}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 -450 0 0 {name=Xclamp_b3 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 -470 0 0 {name=l50 sig_type=std_logic lab=B_L3}
-C {lab_pin.sym} -610 -430 0 0 {name=l51 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -490 -450 2 0 {name=l52 sig_type=std_logic lab=B3}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 -350 0 0 {name=Xclamp_b2 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 -370 0 0 {name=l53 sig_type=std_logic lab=B_L2}
-C {lab_pin.sym} -610 -330 0 0 {name=l54 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -490 -350 2 0 {name=l55 sig_type=std_logic lab=B2}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 -250 0 0 {name=Xclamp_b1 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 -270 0 0 {name=l56 sig_type=std_logic lab=B_L1}
-C {lab_pin.sym} -610 -230 0 0 {name=l57 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -490 -250 2 0 {name=l58 sig_type=std_logic lab=B1}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} -550 -150 0 0 {name=Xclamp_b0 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 -170 0 0 {name=l59 sig_type=std_logic lab=B_L0}
-C {lab_pin.sym} -610 -130 0 0 {name=l60 sig_type=std_logic lab=RSTN}
-C {lab_pin.sym} -490 -150 2 0 {name=l61 sig_type=std_logic lab=B0}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -550 -50 0 0 {name=Xclamp_bn7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 -70 0 0 {name=l62 sig_type=std_logic lab=BN_L7}
-C {lab_pin.sym} -610 -30 0 0 {name=l63 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -490 -50 2 0 {name=l64 sig_type=std_logic lab=BN7}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -550 50 0 0 {name=Xclamp_bn6 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 30 0 0 {name=l65 sig_type=std_logic lab=BN_L6}
-C {lab_pin.sym} -610 70 0 0 {name=l66 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -490 50 2 0 {name=l67 sig_type=std_logic lab=BN6}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -550 150 0 0 {name=Xclamp_bn5 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -610 130 0 0 {name=l68 sig_type=std_logic lab=BN_L5}
-C {lab_pin.sym} -610 170 0 0 {name=l69 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -490 150 2 0 {name=l70 sig_type=std_logic lab=BN5}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -450 0 0 {name=Xclamp_bn4 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -160 -470 0 0 {name=l71 sig_type=std_logic lab=BN_L4}
-C {lab_pin.sym} -160 -430 0 0 {name=l72 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -40 -450 2 0 {name=l73 sig_type=std_logic lab=BN4}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -350 0 0 {name=Xclamp_bn3 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -160 -370 0 0 {name=l74 sig_type=std_logic lab=BN_L3}
-C {lab_pin.sym} -160 -330 0 0 {name=l75 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -40 -350 2 0 {name=l76 sig_type=std_logic lab=BN3}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -250 0 0 {name=Xclamp_bn2 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -160 -270 0 0 {name=l77 sig_type=std_logic lab=BN_L2}
-C {lab_pin.sym} -160 -230 0 0 {name=l78 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -40 -250 2 0 {name=l79 sig_type=std_logic lab=BN2}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -150 0 0 {name=Xclamp_bn1 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -160 -170 0 0 {name=l80 sig_type=std_logic lab=BN_L1}
-C {lab_pin.sym} -160 -130 0 0 {name=l81 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -40 -150 2 0 {name=l82 sig_type=std_logic lab=BN1}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} -100 -50 0 0 {name=Xclamp_bn0 VDD=VDDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -160 -70 0 0 {name=l83 sig_type=std_logic lab=BN_L0}
-C {lab_pin.sym} -160 -30 0 0 {name=l84 sig_type=std_logic lab=RESET}
-C {lab_pin.sym} -40 -50 2 0 {name=l85 sig_type=std_logic lab=BN0}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} -100 50 0 0 {name=Xclamp_dout7 VDD=VDDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -160 30 0 0 {name=l86 sig_type=std_logic lab=DOUT_L7}
 C {lab_pin.sym} -160 70 0 0 {name=l87 sig_type=std_logic lab=RSTN}

@@ -38,54 +38,6 @@ T {CONV_L} -145 -204 0 0 0.2 0.2 {}
 B 5 -172.5 -182.5 -167.5 -177.5 {name=RST_L dir=in}
 L 7 -170 -180 -150 -180 {}
 T {RST_L} -145 -184 0 0 0.2 0.2 {}
-B 5 -172.5 -162.5 -167.5 -157.5 {name=B_L7 dir=in}
-L 7 -170 -160 -150 -160 {}
-T {B_L7} -145 -164 0 0 0.2 0.2 {}
-B 5 -172.5 -142.5 -167.5 -137.5 {name=B_L6 dir=in}
-L 7 -170 -140 -150 -140 {}
-T {B_L6} -145 -144 0 0 0.2 0.2 {}
-B 5 -172.5 -122.5 -167.5 -117.5 {name=B_L5 dir=in}
-L 7 -170 -120 -150 -120 {}
-T {B_L5} -145 -124 0 0 0.2 0.2 {}
-B 5 -172.5 -102.5 -167.5 -97.5 {name=B_L4 dir=in}
-L 7 -170 -100 -150 -100 {}
-T {B_L4} -145 -104 0 0 0.2 0.2 {}
-B 5 -172.5 -82.5 -167.5 -77.5 {name=B_L3 dir=in}
-L 7 -170 -80 -150 -80 {}
-T {B_L3} -145 -84 0 0 0.2 0.2 {}
-B 5 -172.5 -62.5 -167.5 -57.5 {name=B_L2 dir=in}
-L 7 -170 -60 -150 -60 {}
-T {B_L2} -145 -64 0 0 0.2 0.2 {}
-B 5 -172.5 -42.5 -167.5 -37.5 {name=B_L1 dir=in}
-L 7 -170 -40 -150 -40 {}
-T {B_L1} -145 -44 0 0 0.2 0.2 {}
-B 5 -172.5 -22.5 -167.5 -17.5 {name=B_L0 dir=in}
-L 7 -170 -20 -150 -20 {}
-T {B_L0} -145 -24 0 0 0.2 0.2 {}
-B 5 -172.5 -2.5 -167.5 2.5 {name=BN_L7 dir=in}
-L 7 -170 0 -150 0 {}
-T {BN_L7} -145 -4 0 0 0.2 0.2 {}
-B 5 -172.5 17.5 -167.5 22.5 {name=BN_L6 dir=in}
-L 7 -170 20 -150 20 {}
-T {BN_L6} -145 16 0 0 0.2 0.2 {}
-B 5 -172.5 37.5 -167.5 42.5 {name=BN_L5 dir=in}
-L 7 -170 40 -150 40 {}
-T {BN_L5} -145 36 0 0 0.2 0.2 {}
-B 5 -172.5 57.5 -167.5 62.5 {name=BN_L4 dir=in}
-L 7 -170 60 -150 60 {}
-T {BN_L4} -145 56 0 0 0.2 0.2 {}
-B 5 -172.5 77.5 -167.5 82.5 {name=BN_L3 dir=in}
-L 7 -170 80 -150 80 {}
-T {BN_L3} -145 76 0 0 0.2 0.2 {}
-B 5 -172.5 97.5 -167.5 102.5 {name=BN_L2 dir=in}
-L 7 -170 100 -150 100 {}
-T {BN_L2} -145 96 0 0 0.2 0.2 {}
-B 5 -172.5 117.5 -167.5 122.5 {name=BN_L1 dir=in}
-L 7 -170 120 -150 120 {}
-T {BN_L1} -145 116 0 0 0.2 0.2 {}
-B 5 -172.5 137.5 -167.5 142.5 {name=BN_L0 dir=in}
-L 7 -170 140 -150 140 {}
-T {BN_L0} -145 136 0 0 0.2 0.2 {}
 B 5 -172.5 157.5 -167.5 162.5 {name=DOUT_L7 dir=in}
 L 7 -170 160 -150 160 {}
 T {DOUT_L7} -145 156 0 0 0.2 0.2 {}
@@ -122,54 +74,6 @@ T {CONV} 145 -284 0 1 0.2 0.2 {}
 B 5 167.5 -262.5 172.5 -257.5 {name=RST dir=out}
 L 7 150 -260 170 -260 {}
 T {RST} 145 -264 0 1 0.2 0.2 {}
-B 5 167.5 -242.5 172.5 -237.5 {name=B7 dir=out}
-L 7 150 -240 170 -240 {}
-T {B7} 145 -244 0 1 0.2 0.2 {}
-B 5 167.5 -222.5 172.5 -217.5 {name=B6 dir=out}
-L 7 150 -220 170 -220 {}
-T {B6} 145 -224 0 1 0.2 0.2 {}
-B 5 167.5 -202.5 172.5 -197.5 {name=B5 dir=out}
-L 7 150 -200 170 -200 {}
-T {B5} 145 -204 0 1 0.2 0.2 {}
-B 5 167.5 -182.5 172.5 -177.5 {name=B4 dir=out}
-L 7 150 -180 170 -180 {}
-T {B4} 145 -184 0 1 0.2 0.2 {}
-B 5 167.5 -162.5 172.5 -157.5 {name=B3 dir=out}
-L 7 150 -160 170 -160 {}
-T {B3} 145 -164 0 1 0.2 0.2 {}
-B 5 167.5 -142.5 172.5 -137.5 {name=B2 dir=out}
-L 7 150 -140 170 -140 {}
-T {B2} 145 -144 0 1 0.2 0.2 {}
-B 5 167.5 -122.5 172.5 -117.5 {name=B1 dir=out}
-L 7 150 -120 170 -120 {}
-T {B1} 145 -124 0 1 0.2 0.2 {}
-B 5 167.5 -102.5 172.5 -97.5 {name=B0 dir=out}
-L 7 150 -100 170 -100 {}
-T {B0} 145 -104 0 1 0.2 0.2 {}
-B 5 167.5 -82.5 172.5 -77.5 {name=BN7 dir=out}
-L 7 150 -80 170 -80 {}
-T {BN7} 145 -84 0 1 0.2 0.2 {}
-B 5 167.5 -62.5 172.5 -57.5 {name=BN6 dir=out}
-L 7 150 -60 170 -60 {}
-T {BN6} 145 -64 0 1 0.2 0.2 {}
-B 5 167.5 -42.5 172.5 -37.5 {name=BN5 dir=out}
-L 7 150 -40 170 -40 {}
-T {BN5} 145 -44 0 1 0.2 0.2 {}
-B 5 167.5 -22.5 172.5 -17.5 {name=BN4 dir=out}
-L 7 150 -20 170 -20 {}
-T {BN4} 145 -24 0 1 0.2 0.2 {}
-B 5 167.5 -2.5 172.5 2.5 {name=BN3 dir=out}
-L 7 150 0 170 0 {}
-T {BN3} 145 -4 0 1 0.2 0.2 {}
-B 5 167.5 17.5 172.5 22.5 {name=BN2 dir=out}
-L 7 150 20 170 20 {}
-T {BN2} 145 16 0 1 0.2 0.2 {}
-B 5 167.5 37.5 172.5 42.5 {name=BN1 dir=out}
-L 7 150 40 170 40 {}
-T {BN1} 145 36 0 1 0.2 0.2 {}
-B 5 167.5 57.5 172.5 62.5 {name=BN0 dir=out}
-L 7 150 60 170 60 {}
-T {BN0} 145 56 0 1 0.2 0.2 {}
 B 5 167.5 77.5 172.5 82.5 {name=DOUT7 dir=out}
 L 7 150 80 170 80 {}
 T {DOUT7} 145 76 0 1 0.2 0.2 {}

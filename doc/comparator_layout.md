@@ -25,7 +25,10 @@ The rows are stacked from bottom to top as follows.
    kit's own GDS, with their own rails joined on Metal1.
 
 MRP sits directly above MRN, so COMP and N1 run straight up between the two
-halves of the reset switch. COMP is on Metal1 and Metal2 only, and carries
+halves of the reset switch. Both are 0.15 um by 0.13 um, so that little
+channel charge lands on COMP when RST falls, and each is drawn at the
+contact pitch of a 0.5 um gate with the short gate centred in diffusion,
+which keeps the routing of the earlier 0.5 um switches. COMP is on Metal1 and Metal2 only, and carries
 1.2 fF of extracted wiring. Metal2 links the rows, and RST alone climbs to
 the inverter on Metal3. A Metal2 trunk on the right joins the three VSS
 rails.
