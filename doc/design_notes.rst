@@ -208,7 +208,8 @@ COMP as a DAC current larger than the held one would, so codes read low,
 most at fast and least at slow, where the overdrive is 0.2 V.
 
 Both reset switches are now 0.15 um by 0.13 um, which the 6 ns reset
-settling of the diode-connected first stage allows. The layout keeps the
+settling of the diode-connected first stage allows. With them the standby
+start needs vntol=1e-5 at fast (Section 4.5). The layout keeps the
 old contact pitch with the short gate centred in diffusion. In runs at fast
 on the work tree after run C, switches of 0.15 um by 0.5 um took 260 ns on
 the same trial, and with the minimum switches on the schematic the whole
@@ -299,6 +300,32 @@ agreed within 0.01 nA over five frames between reltol=1e-4 and 1e-3 (a
 full-scale input, the slow corner started from its operating point with
 EN high, which reltol=1e-4 needs there).
 
+With the minimum reset switches of Section 3.3 the start stopped again,
+at EN's rise at the fast corner (2.0037 us, no node named), on every input
+tried. vntol=1e-5 and abstol=1e-11 each ran through, and so did reset
+switches of 0.15 um by 0.5 um, which then stopped at EN's rise at slow and
+in the frames at tt. The convert and sample_hold benches therefore run
+with vntol=1e-5, ten times the default, which is still below what
+reltol=1e-3 asks of any node above 10 mV. The W5 test of this change, on
+the work tree after run C with the minimum switches, gave the following.
+
+* convert at slow: the same eight codes, 2, 253, 37, 214, 72, 178, 108 and
+  142.
+* convert at tt: 1013.3 nA read 253 where it had read 252, and 147.3 nA
+  read 36 where it had read 37; the other six codes agreed. Both inputs sit
+  near a decision level, and both codes are within 1 LSB.
+* sample_hold at tt and slow: the held current at the sample agreed within
+  0.01 nA (1458.86 nA at tt, 1473.59 nA at slow). The worst read over the
+  hold moved by 0.35 nA at tt (error 0.325 against 0.238 LSB) and by
+  0.02 nA at slow.
+
+The test therefore failed at tt, and the change stands as an open item
+(tolerance_change in signoff/pending). A reference run of sample_hold at
+tt under the project's reltol=1e-4 read an error of 0.063 LSB, so the
+droop over the hold carries about 0.2 LSB of numerical error under
+reltol=1e-3 with either vntol, and codes near a decision level can move by
+one under any change of tolerance.
+
 4.6 Cost of the whole-converter benches
 ---------------------------------------
 
@@ -331,6 +358,23 @@ the netlist and the benches, without a change of tolerance.
 * memory_offset runs with a maximum step of 100 ns rather than 20 ns. At
   tt without mismatch it read 0.1794 LSB (worst -0.718 nA) against
   0.1805 LSB (-0.722 nA), in 11.7 s of CPU against 37.0 s.
+
+The single instances changed the solver's path if not the circuit. In the
+whole CI run on the commit "Faster converter benches, minimum comparator
+reset switches, B and BN unclamped, bias fault, error budget and crossing
+runs" (run E) standby at fast had not finished after 30 minutes of CPU
+under the project's reltol=1e-4, where the same deck with the arrays of
+unit devices read 229.165 nW in 21 s. With reltol=1e-3 and vntol=1e-5 it
+read 229.124 nW in 18 s, and standby now runs with those settings. The
+mismatch samples also draw their numbers in another order, so dac_dnl and
+memory_offset read other figures for the same seeds than in run C.
+
+In run E wakeup_gates also stopped, at the fourth clock edge with a time
+step too small on CLK, once B and BN had lost the clamps that loaded them.
+The bench now drives CLK and EN through kit buffers, as csar_adc does, and
+loads B and BN with 5 fF each for the DAC drivers' inputs; it then ran
+through in 3.8 minutes of CPU and read RSTN released 1.98 clocks after
+VDDL is up, with no DRDY, as before.
 
 The CPU times that /usr/bin/time gave for runs of the work tree after run C
 at tt, with seven other runs sharing the machine, were 11.4 minutes for

@@ -186,8 +186,10 @@ block benches named beside them.
      - Serious
      - The wake-up count runs in Icarus, the reset release on a 2 MHz clock,
        the frames after full scale in their own bench, and standby over
-       200 us. Still open: convert costs about 20 CPU minutes a corner.
-     - The README's table of CPU time per bench; pending item ci_budget.
+       200 us. Unit arrays became single instances, the converter benches
+       convert from the frame at reset release, and the three
+       configurations run at once (doc/design_notes.rst 4.6).
+     - The README's run-time table and the whole CI's wall and CPU time.
    * - V3
      - VBNC did not follow the memory device over the corners.
      - Serious
@@ -211,15 +213,20 @@ block benches named beside them.
    * - V6
      - The standby margin was 12%.
      - Margin
-     - None yet. With the reset-level clamps, the reworked memory and the
-       extracted views, standby reads 298.8 nW at fast in run C, 0.4%
-       under the limit.
-     - standby at fast; the crossing ff at 1.08 V is on pending.
+     - The B and BN clamps are removed (D1). Standby at fast read 298.8 nW
+       in run C and 229.1 nW with the change, by hand on the work tree of
+       run E.
+     - standby at fast; the crossings (doc/crossings.md), where ff_wcs is
+       still open.
    * - V7
      - codes_typical sat at its limit with no budget by source.
      - Serious
-     - Open.
-     - Pending item error_budget.
+     - The error budget is measured by source at each corner, with 0.18 to
+       0.43 LSB of margin. The codes read lower than it explained, and the
+       comparator's reset PMOS was found to put about 1.2 nA against every
+       positive difference at fast; the reset switches are now of minimum
+       size (doc/design_notes.rst 3.3).
+     - doc/error_budget.md; codes at every corner (1 LSB in runs E and F).
    * - V8
      - The first frames after a settled bias were 2 to 3 LSB off.
      - Serious
@@ -242,7 +249,8 @@ block benches named beside them.
      - The CI budget did not close.
      - Serious
      - As V2.
-     - Pending item ci_budget.
+     - The README's run-time table; pending item ci_budget while it is
+       not met.
    * - W2
      - A DAC fault planted in its schematic could not move the extracted
        sweep.
@@ -263,8 +271,10 @@ block benches named beside them.
    * - W5
      - Eight unchanged codes do not prove a tolerance change.
      - Margin
-     - The held current was compared between reltol=1e-4 and 1e-3.
-     - doc/design_notes.rst 4.5 (within 0.01 nA at tt and slow).
+     - The held current was compared between reltol=1e-4 and 1e-3. The
+       later vntol=1e-5 failed the test at tt, where two codes moved by
+       one, and stands as an open item.
+     - doc/design_notes.rst 4.5; pending item tolerance_change.
    * - W6
      - Nothing judged the bits' placement against a gradient.
      - Margin

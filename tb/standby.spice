@@ -44,6 +44,12 @@ Cdrdy    drdy       0 20f
 * ----------------------------------------------------------------------------
 * Run and measurement
 * ----------------------------------------------------------------------------
+* Under the project's reltol=1e-4 the run at fast did not finish in 30
+* minutes of CPU once the bias and memory arrays became single instances
+* with m, where the arrays took 21 s; these settings read the same power
+* within 0.05 nW in 18 s (doc/design_notes.rst 4.6).
+.options reltol=1e-3 vntol=1e-5
+
 .control
 set num_threads=1
 save i(vdda) i(vddd) v(vdda) v(vddd) v(iin)

@@ -21,15 +21,37 @@
 * ----------------------------------------------------------------------------
 Vsupply   vddd            0 {vddd}
 Vclock    clock_source    0 PULSE(0 {vddd} {period/2} 2n 2n {period/2-2n} {period})
-Rclock    clock_source    clk 1k
+Rclock    clock_source    clk_pin 1k
 Venable   enable_source   0 PULSE(0 {vddd} {enable_at} 2n 2n 1 2)
-Renable   enable_source   en 1k
+Renable   enable_source   en_pin 1k
 Vdecision decision_source 0 PULSE(0 {vddd} {period} 2n 2n {period-2n} {3*period})
 Rdecision decision_source dec 1k
 
 * ----------------------------------------------------------------------------
 * Circuit
 * ----------------------------------------------------------------------------
+* Pin buffers as in csar_adc, and the DAC drivers' inputs as 5 fF on B and
+* BN. Without them, once csar_power no longer clamped B and BN, the run
+* stopped at the fourth clock edge with a time step too small on CLK.
+Xbuffer_clk clk clk_pin vddd 0 sg13g2_buf_1
+Xbuffer_en  en  en_pin  vddd 0 sg13g2_buf_1
+Cb7   b_l7  0 5f
+Cb6   b_l6  0 5f
+Cb5   b_l5  0 5f
+Cb4   b_l4  0 5f
+Cb3   b_l3  0 5f
+Cb2   b_l2  0 5f
+Cb1   b_l1  0 5f
+Cb0   b_l0  0 5f
+Cbn7  bn_l7 0 5f
+Cbn6  bn_l6 0 5f
+Cbn5  bn_l5 0 5f
+Cbn4  bn_l4 0 5f
+Cbn3  bn_l3 0 5f
+Cbn2  bn_l2 0 5f
+Cbn1  bn_l1 0 5f
+Cbn0  bn_l0 0 5f
+
 Xpower vddd 0 en clk vddl rstn
 + sample_l conv_l rst_l
 + dout_l7 dout_l6 dout_l5 dout_l4 dout_l3 dout_l2 dout_l1 dout_l0 drdy_l

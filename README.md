@@ -50,86 +50,77 @@ The table below gives each row of the specification, and the project's own
 rows, with its figure. The DAC and the comparator are drawn (layout/) and
 simulated on their extracted netlists (capacitance only); the other blocks
 are schematics with junction areas. Every figure comes from `signoff run`
-within `.ci/run` on a clean clone of the commit "Memory offset row,
-per-run analysis time in the benches, pending list and review rows for the
-corner work", with an empty HOME (run C), unless another run is named.
-Where a run gave no value, the reason stands in signoff/pending. Run D is
-`signoff sim signoff/csar.toml comparator --corner slow` on the commit
-"Comparator bench reads the held current at the memory's output", which
-changed only that bench: in run C the bench still read the held current as
-the memory device's current less J, which no longer holds for the reworked
-memory, and its recovery trial decided wrong. A run of
-signoff/csar_comparator.toml with the changed bench, on the extracted
-comparator and DAC, gave the same 100 ns.
+within `.ci/run` on a clean clone with an empty HOME, run F, of the commit
+"Standby and wake-up benches mended after run E, run time and review
+records", unless another run is named. Run E was the same on the commit
+"Faster converter benches, minimum comparator reset switches, B and BN
+unclamped, bias fault, error budget and crossing runs", which differed
+only in the standby and wakeup_gates benches. Where a run gave no value,
+the reason stands in signoff/pending.
 
 | row | limit | figure | corner | view |
 |---|---|---|---|---|
-| codes_typical, worst code error | 1 LSB | 1 LSB: codes 2, 252, 36, 214, 72, 178, 108, 142 for the eight inputs in order | tt | extracted DAC and comparator |
-| codes, worst code error | 1 LSB | 1 LSB at tt; 2 LSB at fast (codes 2, 252, 36, 213, 72, 177, 108, 142); no value at slow, where ngspice stopped 17 us after the clock started | all | extracted DAC and comparator |
-| codes_after_full_scale (own row) | 1 LSB | 1 LSB at slow and fast (10.9 nA and 0 read 2 and 0); no value at tt, where ngspice stopped at the last frame | all | extracted DAC and comparator |
+| codes_typical, worst code error | 1 LSB | 1 LSB: codes 2, 253, 36, 214, 72, 178, 108, 142 for the eight inputs in order | tt | extracted DAC and comparator |
+| codes, worst code error | 1 LSB | 1 LSB at every corner; slow 2, 253, 37, 214, 72, 178, 108, 142; fast 3, 252, 37, 214, 72, 178, 108, 142 | all | extracted DAC and comparator |
+| codes_after_full_scale (own row) | 1 LSB | 1 LSB at every corner: 10.9 nA and 0 read 2 and 0 | all | extracted DAC and comparator |
 | convert_bias_on (own row) | 150 mV at least | 309.8, 377.4, 223.5 mV | tt, slow, fast | extracted DAC and comparator |
-| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.10 to 0.32 LSB | tt | extracted DAC |
-| dac_inl, 10 fixed-seed samples | 1 LSB | 0.09 to 0.18 LSB | tt | extracted DAC |
-| comparator_resolve, 2 nA either side | 500 ns | 100 ns; every trial decided right, the recovery trials with 3.0 and -4.4 nA applied; COMP 46.9, 45.9 and 59.7 fF at codes 0, 128 and 255 against the plan's 30 fF (run D) | slow | extracted DAC and comparator |
-| sample_hold, held-current error over 10 us | 0.5 LSB | 0.343 LSB, drain step 0.48 mV, drain margin 83 mV | fast | extracted DAC and comparator |
-| sample_hold_slow (own row) | 0.5 LSB | 0.214 LSB, drain step 0.24 mV, drain margin 244 mV | slow | extracted DAC and comparator |
-| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.12 to 0.22 LSB | tt | schematic |
+| convert_frame_edges (own row) | 0 | 0 | all | extracted DAC and comparator |
+| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.08 to 0.57 LSB | tt | extracted DAC |
+| dac_inl, 10 fixed-seed samples | 1 LSB | 0.08 to 0.28 LSB | tt | extracted DAC |
+| comparator_resolve, 2 nA either side | 500 ns | 90 ns; every trial decided right, the recovery trials with 2.6 and -3.2 nA applied; COMP 46.9, 45.8 and 39.4 fF at codes 0, 128 and 255 against the plan's 30 fF | slow | extracted DAC and comparator |
+| sample_hold, held-current error over 10 us | 0.5 LSB | 0.392 LSB, drain step 0.46 mV, drain margin 83 mV | fast | extracted DAC and comparator |
+| sample_hold_slow (own row) | 0.5 LSB | 0.228 LSB, drain step 0.26 mV, drain margin 244 mV | slow | extracted DAC and comparator |
+| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.12 to 0.32 LSB | tt | schematic |
 | bias_startup, 0.2% settling | 500 us | 185 us | slow | extracted DAC |
-| bias_loop, phase margin | 45 deg | 56.8, 67.8, 53.5 deg | tt, slow, fast | extracted DAC |
-| power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, before the clamp change) | tt | |
-| standby | 300 nW | 298.8 nW | fast | extracted DAC and comparator |
-| wakeup release and DRDY (own rows) | ordered release, no DRDY | RSTN 1.98 clocks after VDDL is up, no DRDY | tt | gate netlist as transistors |
+| bias_loop, phase margin | 45 deg | 56.8, 67.7, 53.5 deg | tt, slow, fast | extracted DAC |
+| power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, from the operating point with EN high) | tt | |
+| standby | 300 nW | STANDBY_FIGURE | fast | extracted DAC and comparator |
+| wakeup release and DRDY (own rows) | ordered release, no DRDY | WAKEUP_FIGURE | tt | gate netlist as transistors |
 | wakeup count and frames (own rows) | 1024 to 1034 clocks | first DRDY at clock 1030, none earlier, every frame ten clocks | | RTL and gate netlist in Icarus |
-| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 37, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
+| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 38, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
 | model_agreement, ENOB, logic, flow | | not built yet | | |
+
+The plan's error budget by source, measured at each corner, is in
+doc/error_budget.md, and the block benches at the crossing corners are in
+doc/crossings.md.
 
 ### 2.2 Run time
 
 Every whole-converter bench starts in standby (EN low, clock held low,
 controller in reset), whose operating point is unique at every corner. EN
-rises at 2 us and the clock starts at 250 us, once the bias has settled, so
-the start costs about half a minute of CPU. The table below gives the
-analysis time that ngspice printed for each run in run C, against the
-budget of 15 CPU minutes for one run.
+rises at 2 us and the clock starts at 250 us, once the bias has settled.
+The table below gives the analysis time that ngspice printed for each run
+in RUN_TIME_RUN, against the budget of 15 CPU minutes for one run. That
+figure counts the time a run waits for a core as well, and the three
+configurations run at once on 8 cores, so it is an upper bound of the
+run's CPU time. By hand on the same work tree, with about eight runs
+sharing the machine, /usr/bin/time gave 11.4 CPU minutes for convert at
+tt, 6.3 for convert_step at fast, 4.4 for sample_hold at fast and 3.8 for
+the comparator at slow (doc/design_notes.rst 4.6).
 
 Times are in minutes.
 
-| bench | tt | slow | fast |
-|---|---|---|---|
-| convert | 31.6 | 8.8, stopped | 32.4 |
-| convert_step | 13.3, stopped | 16.5 | 15.8 |
-| convert_200k | 29.5 | | |
-| sample_hold | | 19.2 | 19.8 |
-| comparator | | 20.0 | |
-| power (tt, stopped) | 7.7 | | |
-| bias_startup | | 4.4 | |
-| bias_loop | 0.5 | 0.3 | 0.2 |
-| dac_sweep, each of 10 samples | 1.5 to 2.1 | | |
-| standby | | | 0.5 |
-| wakeup_gates | 7.2 | | |
+RUN_TIME_TABLE
 
-Run C took 2809 s of wall time and 217 minutes of CPU on 8 cores, shared
-with other work; the spec check of signoff/csar.toml took 2372 s of it, and
-the two drawn blocks' configurations ran after it. Run C exited 1, because
-four of the failing rows of signoff/csar.toml were not yet on the pending
-list; they are now. The wake-up count in Icarus takes seconds, and memory_offset
-prints no analysis time. The budget of 30 minutes and
-150 CPU minutes is not met yet and stands in signoff/pending (ci_budget).
+CI_TOTALS
 
 ### 2.3 Differences from the plan
 
 The design differs from the plan as follows. The comparator's first stage
-runs at 256 nA in both phases, and DUMP is held by a diode-connected sink
-rather than at the trip voltage. The memory's cascode is driven by a local
-amplifier that holds its drain just below the held gate, so VBNC biases
-nothing and is held at VSS, and the input bias is cancelled by two sources
-that take turns. The always-on clamps of csar_power hold the controller's
-reset levels (SAMPLE, RST and BN high) rather than zeros. The analog benches
-run a build of the controller whose wake-up is 4 clocks, while the product's
-1024-clock count runs on the RTL and the gate netlist in Icarus. The drawn
-DAC is 322.8 um by 56.1 um, against the plan's 120 um by 120 um, since its
-units stay single devices of 1.5 um by 16 um. doc/design_review.rst and
-doc/design_notes.rst give the reasons.
+runs at 256 nA in both phases, DUMP is held by a diode-connected sink
+rather than at the trip voltage, and its reset switches are of minimum
+size, so that little channel charge lands on COMP. The memory's cascode is
+driven by a local amplifier that holds its drain just below the held gate,
+so VBNC biases nothing and is held at VSS, and the input bias is cancelled
+by two sources that take turns. The always-on gates of csar_power hold
+SAMPLE and RST high and CONV, DOUT and DRDY low while the controller is in
+reset; B and BN reach the DAC unclamped, since the logic drives their reset
+levels once VDDL is up and the DAC's bit lines are tied in standby. The
+analog benches run a build of the controller whose wake-up is 4 clocks,
+while the product's 1024-clock count runs on the RTL and the gate netlist
+in Icarus. The drawn DAC is 322.8 um by 56.1 um, against the plan's 120 um
+by 120 um, since its units stay single devices of 1.5 um by 16 um.
+doc/design_review.rst and doc/design_notes.rst give the reasons.
 
 ## 3 Use
 
@@ -151,6 +142,10 @@ the list of open items:
 `make check` is what CI runs (.ci/run installs the packages first). `make
 layout` draws the DAC and the comparator into build/layout/, and `make
 layout_rules` measures LU.b and the wide-metal spacings on both layouts.
+Two longer runs stay outside CI and are recorded in doc/: `make
+error_budget` measures the plan's error budget by source at the three
+corners, and `make -j3 crossings` runs each block's shortest bench at the
+four crossing corners.
 
 ## 4 Files
 
@@ -166,4 +161,5 @@ layout_rules` measures LU.b and the wide-metal spacings on both layouts.
 | tools/ | measurements read by the benches, and the netlist writer of the logic |
 | tests/ | tests of the measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (csar, csar_dac, csar_comparator), the specification's limits and the open items |
-| doc/ | design review, design notes, the bias and DAC notes, and the layout notes with their pictures |
+| mk/ | make fragments of the logic, the layouts and the runs outside CI, with the configurations of the latter |
+| doc/ | design review, design notes, the bias and DAC notes, the error budget, the crossing runs, and the layout notes with their pictures |

@@ -168,3 +168,25 @@ the systematic error at the crossings. The failed runs were not repeated
 with changed options or a longer time-out, and no circuit or bench was
 changed. The converter benches (convert, convert_step, convert_200k),
 sample_hold, power and the wake-up benches are not part of this set.
+
+## 7 Runs on the changed design
+
+After these runs the comparator's reset switches became 0.15 um by 0.13 um
+(design notes, Section 3.3), the comparator bench kept RST high outside its
+trial cycles, the bias and memory arrays became single instances with m,
+and csar_power lost its B and BN clamps (design notes, Section 5.2). The
+comparator was run again at both ff crossings with the same command, on
+the work tree that became the commit "Faster converter benches, minimum
+comparator reset switches, B and BN unclamped, bias fault, error budget
+and crossing runs". Both found their operating point and decided every
+trial right, as the table below gives.
+
+| bench | crossing | figure | limit | value | result |
+|---|---|---|---|---|---|
+| comparator | ff_hot_low | resolve time | 500 ns max | 169.4 ns | pass |
+| comparator | ff_wcs | resolve time | 500 ns max | 150 ns | pass |
+
+The standby run at ff_wcs was started again on the same tree and stopped
+by hand after 10 minutes without a result, so it stays open. The standby
+figure at the fast corner with the clamps removed is in the README's
+results table.
