@@ -157,9 +157,9 @@ The findings are listed in the table below.
 
 The first landed design was read again at the netlist level, with short
 runs of its own decks, and its next work orders were read by arithmetic.
-The findings are listed in the table below. Figures name their runs: run C
-is the whole CI run recorded in the README, and the other runs are the
-block benches named beside them.
+The findings are listed in the table below. Figures name their runs, B to
+F, which the README lists (Sections 2.1 and 2.3), and the other runs are
+the block benches named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +214,7 @@ block benches named beside them.
      - The standby margin was 12%.
      - Margin
      - The B and BN clamps are removed (D1). Standby at fast read 298.8 nW
-       in run C and 229.1 nW with the change, by hand on the work tree of
-       run E.
+       in run C and 229.1 nW with the change in run F (README).
      - standby at fast; the crossings (doc/crossings.md), where ff_wcs is
        still open.
    * - V7

@@ -74,8 +74,8 @@ the reason stands in signoff/pending.
 | bias_startup, 0.2% settling | 500 us | 185 us | slow | extracted DAC |
 | bias_loop, phase margin | 45 deg | 56.8, 67.7, 53.5 deg | tt, slow, fast | extracted DAC |
 | power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, from the operating point with EN high) | tt | |
-| standby | 300 nW | STANDBY_FIGURE | fast | extracted DAC and comparator |
-| wakeup release and DRDY (own rows) | ordered release, no DRDY | WAKEUP_FIGURE | tt | gate netlist as transistors |
+| standby | 300 nW | 229.1 nW, least supply current 80.1 nA | fast | extracted DAC and comparator |
+| wakeup release and DRDY (own rows) | ordered release, no DRDY | RSTN 1.98 clocks after VDDL is up, no DRDY | tt | gate netlist as transistors |
 | wakeup count and frames (own rows) | 1024 to 1034 clocks | first DRDY at clock 1030, none earlier, every frame ten clocks | | RTL and gate netlist in Icarus |
 | codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 38, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
 | model_agreement, ENOB, logic, flow | | not built yet | | |
@@ -90,7 +90,7 @@ Every whole-converter bench starts in standby (EN low, clock held low,
 controller in reset), whose operating point is unique at every corner. EN
 rises at 2 us and the clock starts at 250 us, once the bias has settled.
 The table below gives the analysis time that ngspice printed for each run
-in RUN_TIME_RUN, against the budget of 15 CPU minutes for one run. That
+in run F, against the budget of 15 CPU minutes for one run. That
 figure counts the time a run waits for a core as well, and the three
 configurations run at once on 8 cores, so it is an upper bound of the
 run's CPU time. By hand on the same work tree, with about eight runs
@@ -100,11 +100,43 @@ the comparator at slow (doc/design_notes.rst 4.6).
 
 Times are in minutes.
 
-RUN_TIME_TABLE
+| bench | tt | slow | fast |
+|---|---|---|---|
+| convert | 14.8 | 14.4 | 15.2 |
+| convert_step | 5.4 | 5.0 | 5.5 |
+| convert_200k | 11.1 | | |
+| sample_hold | | 3.8 | 6.4 |
+| comparator, in csar and in csar_comparator | | 5.4, 6.2 | |
+| power (tt, stopped at the first clock edge) | 9.2 | | |
+| bias_startup | | 4.1 | |
+| bias_loop | 0.3 | 0.2 | 0.2 |
+| dac_sweep, each of 10 samples, in csar and in csar_dac | 1.3 to 3.9, 1.5 to 6.3 | | |
+| standby | | | 0.6 |
+| wakeup_gates | 4.1 | | |
 
-CI_TOTALS
+Run F took 1183 s of wall time on 8 cores and 134.9 minutes of CPU
+(user and system, /usr/bin/time around `.ci/run`), against the budget of
+30 minutes and 150 CPU minutes. The printed times above add to about 170
+minutes, so a run used about four fifths of what it printed; convert at
+fast printed 15.2 minutes against the 15-minute budget of one run, and
+its own CPU time was not measured in CI, so the item ci_budget stays on
+signoff/pending for that one figure. memory_offset prints no analysis
+time, and the wake-up count in Icarus takes seconds. Run E took 2206 s and
+162 CPU minutes, 30 of them in a standby run that did not finish (design
+notes, Section 4.6).
 
-### 2.3 Differences from the plan
+### 2.3 Earlier runs
+
+The documents in doc/ also name earlier runs, listed below.
+
+| run | what was run | commit |
+|---|---|---|
+| B | whole `.ci/run` on a clean clone, schematic views | "Check target reads signoff's exit status and the verdict's first words" |
+| C | whole `.ci/run` on a clean clone, 2809 s and 217 CPU minutes | "Memory offset row, per-run analysis time in the benches, pending list and review rows for the corner work" |
+| D | `signoff sim signoff/csar.toml comparator --corner slow` | "Comparator bench reads the held current at the memory's output" |
+| E | whole `.ci/run` on a clean clone, 2206 s and 162 CPU minutes | "Faster converter benches, minimum comparator reset switches, B and BN unclamped, bias fault, error budget and crossing runs" |
+
+### 2.4 Differences from the plan
 
 The design differs from the plan as follows. The comparator's first stage
 runs at 256 nA in both phases, DUMP is held by a diode-connected sink

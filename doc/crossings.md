@@ -99,7 +99,7 @@ gave no value is a failure, and Section 5 gives its cause.
 
 Without mismatch the DAC's DNL and INL show only its systematic part. The
 specification judges them on ten fixed-seed mismatch samples at tt, which
-read 0.10 to 0.32 LSB of DNL in run C (csar overview, Section 2.1). Both
+read 0.10 to 0.32 LSB of DNL in run C (csar overview, Section 2.3). Both
 recovery trials of the comparator decided right at ss_hot and ss_bcs. The
 differences applied in them were 2.35 and -4.64 nA at ss_hot and 3.69 and
 -4.81 nA at ss_bcs, against an aim of 2 nA of either sign.
@@ -142,7 +142,7 @@ The standby run used its 30 minutes of CPU without finishing, and signoff
 stopped it. The log ends after the initial transient solution with no error,
 so it does not show where the time step collapsed. The same deck took 1.1 to
 1.3 minutes of analysis at the other three crossings, and 0.5 minutes at the
-fast corner in run C (csar overview, Section 2.2). The fast corner differs
+fast corner in run C (csar overview, Section 2.3). The fast corner differs
 from ff_wcs only in its passives.
 
 The operating point converged at once. Its supply currents, 80.3 nA into
@@ -151,7 +151,7 @@ VDDA and 146.0 nA into VDDD, give 298.7 nW at 1.32 V against the limit of
 transient's averages within 0.2%, so the measured figure at ff_wcs would
 most likely lie within about 2 nW of the limit. This is an estimate, not a
 measured figure. It agrees with the 298.8 nW that run C measured at the fast
-corner (csar overview, Section 2.1), so the standby row has under 1% of
+corner (csar overview, Section 2.3), so the standby row has under 1% of
 margin at ff, 1.32 V and 70 C whatever the passives.
 
 The suggested mend is to find where the transient's time step collapses at

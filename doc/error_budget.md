@@ -133,7 +133,7 @@ rshunt the IUNIT row at slow would be within its share.
 
 ## 5 Comparison with the converter's codes
 
-The whole converter in run C (csar, Section 2.1), on the circuits of commit
+The whole converter in run C (csar overview, Section 2.3), on the circuits of commit
 3f378df, read codes lower than these rows explain. The table below gives the
 shift of the transition that each reading needs, in the direction that reads
 low, against the largest shift in that direction that this bench's rows
@@ -147,6 +147,12 @@ allow at that code.
 
 The rest, 0.19 to 0.71 LSB, lies in what this bench leaves out (Section 6),
 and is larger than the comparator's budget.
+
+Much of the rest was then traced to the comparator. Its reset PMOS left
+its channel charge on COMP as RST fell, about 1.2 nA against every positive
+difference at fast, and the reset switches are now of minimum size (csar
+design notes, Section 3.3). In runs E and F (csar overview, Section 2.1) the
+codes read within 1 LSB at every corner, 858.2 nA reading 214 at fast.
 
 ## 6 Not measured
 
