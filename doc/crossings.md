@@ -188,5 +188,5 @@ trial right, as the table below gives.
 
 The standby run at ff_wcs was started again on the same tree and stopped
 by hand after 10 minutes without a result, so it stays open. The standby
-figure at the fast corner with the clamps removed is in the README's
-results table.
+figure at the fast corner with the clamps removed is 229.1 nW in run F
+(csar overview, Section 2.1), 23% under the limit.
