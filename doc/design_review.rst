@@ -215,8 +215,8 @@ the block benches named beside them.
      - Margin
      - The B and BN clamps are removed (D1). Standby at fast read 298.8 nW
        in run C and 229.1 nW with the change in run F (README).
-     - standby at fast; the crossings (doc/crossings.md), where ff_wcs is
-       still open.
+     - standby at fast; the crossings (doc/crossings.md), 229.1 nW at
+       ff_wcs.
    * - V7
      - codes_typical sat at its limit with no budget by source.
      - Serious

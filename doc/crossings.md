@@ -187,6 +187,19 @@ trial right, as the table below gives.
 | comparator | ff_wcs | resolve time | 500 ns max | 150 ns | pass |
 
 The standby run at ff_wcs was started again on the same tree and stopped
-by hand after 10 minutes without a result, so it stays open. The standby
-figure at the fast corner with the clamps removed is 229.1 nW in run F
-(csar overview, Section 2.1), 23% under the limit.
+by hand after 10 minutes without a result. The standby bench then gained
+reltol=1e-3 and vntol=1e-5 (csar design notes, Section 4.6), and on the
+commit "Run F in the README, run list, review and crossing records" it
+was run again at ff_wcs and ff_hot_low, with the results below. The fast
+corner read 229.1 nW in run F (csar overview, Section 2.1).
+
+| bench | crossing | figure | limit | value | result |
+|---|---|---|---|---|---|
+| standby | ff_wcs | power | 300 nW max | 229.1 nW | pass |
+| standby | ff_wcs | least supply current | 0 nA min | 80.1 nA | pass |
+| standby | ff_hot_low | power | 300 nW max | 155.9 nW | pass |
+| standby | ff_hot_low | least supply current | 0 nA min | 70.3 nA | pass |
+
+Every block bench now meets its limit at the four crossings on the changed
+design, except those not rerun on it (bias_loop, bias_startup, dac_sweep
+and memory_offset, whose figures in Section 4 come from commit 3f378df).
