@@ -4,10 +4,10 @@
 
 import math
 import pathlib
-import subprocess
-import sys
 
 import pytest
+
+from post_script import run_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "error_budget.py"
@@ -59,12 +59,7 @@ def table(path, case=None, inputs=INPUTS, columns=COLUMNS):
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, path)
 
 
 def figures_of(path):

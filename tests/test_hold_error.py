@@ -3,8 +3,8 @@
 # ============================================================================
 
 import pathlib
-import subprocess
-import sys
+
+from post_script import run_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "hold_error.py"
@@ -31,12 +31,7 @@ def table(path, held_after, vd_after=0.3, vdsat=lambda t: 0.2,
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_script(SCRIPT, path)[:2]
 
 
 def test_known_step(tmp_path):

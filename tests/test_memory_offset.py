@@ -3,8 +3,8 @@
 # ============================================================================
 
 import pathlib
-import subprocess
-import sys
+
+from post_script import run_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "memory_offset.py"
@@ -30,12 +30,7 @@ def table(path, error, frames=3, columns=("held", "iin", "conv", "vddd")):
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_script(SCRIPT, path)[:2]
 
 
 def test_known_offset(tmp_path):
