@@ -388,6 +388,31 @@ logic sequence, run on the RTL and on the gate netlist in Icarus
 minutes. tb/wakeup_gates.spice still checks the reset release on the gate
 netlist as transistors, at a 2 MHz clock.
 
+4.7 DAC sweep in gmin stepping
+------------------------------
+
+In run F the 30 runs of dac_sweep (ten samples in csar, ten in csar_dac
+and ten in its fault) printed 71 minutes of analysis time, half of the
+run's budget. ngspice's iteration count showed why: the sweep of sample 2
+at tt took 25,137 Newton iterations for 511 points, and 22 of its steps
+fell back to a whole gmin-stepping start of about 860 iterations each. A
+step of the ordinary kind took about ten. With the four bias lines held by
+ideal sources at the same voltages, the same sweep over its first 32 codes
+took no gmin stepping and 925 iterations against 3,337. The failing steps
+moved with the mismatch sample, and buffering the lines alone, with the
+bias still in the matrix, did not remove all of them.
+
+The sweep now solves the operating point of the whole bench first, sets
+ideal sources on VBP, VBPC and VBN to the bias's own voltages of that
+sample, and switches the bias off before the sweep. The DAC draws no gate
+current at DC, so the lines are the same. By hand on commit 26bfa69 with
+the deck changed, sample 2 ran in 51 s of CPU against 184 s, and read a
+DNL of 0.1443 LSB against 0.1444, an INL of 0.1719 LSB both times and a
+full-scale current 7.8 pA away from the coupled run. At tt without
+mismatch it ran in 21 s against 162 s, with the same full scale, DNL and
+INL to the printed digits (1019.7 nA, 0.0246 and 0.0145 LSB). supply_na is
+now the DAC's current alone.
+
 5. Controller clamps
 ====================
 

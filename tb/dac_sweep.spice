@@ -29,7 +29,7 @@ VSNODE snode  0      0.5
 * COMP at the comparator's trip voltage
 * ----------------------------------------------------------------------------
 * A copy of the comparator's first stage in reset, on its own supply so that
-* supply_na stays the DAC's and the bias's: MP1 with its input on its drain
+* supply_na stays the DAC's: MP1 with its input on its drain
 * and eight 32 nA loads on VBN. COMP follows its voltage through an ideal
 * buffer, and VCOMP reads the DAC current into COMP.
 XTP    trip   trip   vddt   vddt   sg13_lv_pmos w=0.5u l=0.5u
@@ -122,7 +122,18 @@ BCODE  code   0      V = (128 * V(b7_s) + 64 * V(b6_s) + 32 * V(b5_s) + 16 * V(b
 * ----------------------------------------------------------------------------
 * Bias and DAC
 * ----------------------------------------------------------------------------
-XBIAS  iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
+* The DAC's gate lines and the trip replica's VBN come from ideal sources set
+* to the bias's own operating point, and the bias is then switched off for
+* the sweep. The DAC draws no gate current at DC, so the lines are the same,
+* but with the helper loop in the matrix Newton failed at some code steps
+* and each such step ran a whole gmin-stepping start, five sixths of the
+* sweep's time. doc/design_notes.rst 4.7 compares the two.
+VBIASEN bias_en 0      {vddd}
+XBIAS   iunit bias_en vbp_bias vbpc_bias vbn_bias vbnc vdda 0 csar_bias
+VLINEP  vbp    0      0
+VLINEPC vbpc   0      0
+VLINEN  vbn    0      0
+
 XDAC   vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 +      conv en comp dump snode vdda 0 csar_dac
 
@@ -131,6 +142,17 @@ XDAC   vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* bias lines from the bias's operating point, then the bias off
+op
+let line_p  = v(vbp_bias)
+let line_pc = v(vbpc_bias)
+let line_n  = v(vbn_bias)
+alter vlinep  dc = line_p
+alter vlinepc dc = line_pc
+alter vlinen  dc = line_n
+alter vbiasen dc = 0
+
 dc vstep 0 255 0.5
 let icomp_all = i(vcomp) * 1e9
 
@@ -160,15 +182,22 @@ let gain_error_pct = 100 * (full_scale_na / (255 * 4) - 1)
 let vbp_v = v(vbp)[last]
 let vbpc_v = v(vbpc)[last]
 let vbn_v = v(vbn)[last]
-let vbnc_v = v(vbnc)[last]
 let drop7_v = v(vdda)[last] - v(xdac.bl7)[last]
 let drop0_v = v(vdda)[last] - v(xdac.bl0)[last]
 let supply_na = -i(vdda)[last] * 1e9
 let comp_v = v(comp)[last]
 let dump_full_v = v(dump)[last]
 let dump_zero_v = v(dump)[0]
-print full_scale_na gain_error_pct vbp_v vbpc_v vbn_v vbnc_v drop7_v drop0_v supply_na
+print full_scale_na gain_error_pct vbp_v vbpc_v vbn_v drop7_v drop0_v supply_na
 print comp_v dump_full_v dump_zero_v
+
+* half unit into SNODE, CONV low against high at code 0
+let snode_high_na = i(vsnode)[0] * 1e9
+set snode_high = "$&snode_high_na"
+alter vconv dc = 0
+op
+let half_unit_na = i(vsnode) * 1e9 - $snode_high
+print half_unit_na
 rusage time
 .endc
 
