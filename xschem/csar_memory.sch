@@ -659,7 +659,7 @@ T {replica J cascode} 1810 -460 0 0 0.2 0.2 {}
 T {standby tie} 1440 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 560 0 0 {name=MR l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1720 -380 1 0 {name=l90 sig_type=std_logic lab=R}
-T {replica of the memory} 1810 550 0 0 0.2 0.2 {}
+T {replica of the memory} 1540 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 310 0 0 {name=MS3N l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 310 2 1 {name=MS3P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 310 0 0 {name=l91 sig_type=std_logic lab=TIE}
