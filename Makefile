@@ -64,6 +64,7 @@ test:
 # Longer runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
 -include mk/error_budget.mk mk/crossings.mk
+-include mk/flow.mk
 
 # Every configuration in signoff/ runs whole, all three at once so that the
 # long converter runs overlap the block configurations. The check passes
