@@ -61,7 +61,10 @@ flow/config.mk.
 | FASTROUTE_TCL | layer adjustment 0.3 | the same tracks with less detailed-route effort |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells among the fillers break the routed block's DRC |
 
-The flow and the tools after it run on two cores. The run's work folders
+Port budgets count from the clock pin and not from the registers' mean
+clock arrival, so the SDC needs no rereading once the tree is built, and
+the flow's own timing repair after the clock tree is kept. The flow and
+the tools after it run on two cores. The run's work folders
 go under the folder given on the command line (build/flow by default, or
 $SIGNOFF_DIR in the bench), and every run empties them first.
 
