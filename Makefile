@@ -63,7 +63,7 @@ test:
 # ----------------------------------------------------------------------------
 # Longer runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
--include mk/error_budget.mk mk/crossings.mk mk/model.mk mk/flow.mk
+-include mk/error_budget.mk mk/crossings.mk mk/model.mk mk/flow.mk mk/datasheet.mk
 
 # Every configuration in signoff/ runs whole, all three at once so that the
 # long converter runs overlap the block configurations. The check passes

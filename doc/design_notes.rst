@@ -450,6 +450,19 @@ that Section 5.1 needs while the bias settles. The B and BN clamps are
 removed. SAMPLE, CONV, RST, DOUT and DRDY keep theirs, since the memory,
 the comparator and the pins need their levels.
 
+5.3 SAMPLE falling early after reset
+------------------------------------
+
+The logic bench (doc/logic_bench.md) found SAMPLE falling at the rising
+edge into cycle 1 of the first frame after each reset release, half a
+cycle before the plan's timing, in 6 failed checks. RSTN is released on a
+falling clock edge, and the falling-edge copy of SAMPLE was reset low, so
+it missed the first frame and only the rising-edge term held SAMPLE. The
+frame is never read, since DRDY waits for the wake-up, but the gate switch
+opened early in it. Both terms now reset high, and the bench reads no
+failure; the reset test, Yosys and the wake-up count in Icarus gave the
+same figures as before.
+
 6. Build and check
 ==================
 

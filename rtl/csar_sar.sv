@@ -52,7 +52,9 @@ module csar_sar #(
     // Phase outputs
     // ------------------------------------------------------------------------
     // SAMPLE is a rising-edge term for cycle 0 ORed with a falling-edge copy
-    // of it. The two overlap by half a cycle, so the OR never glitches.
+    // of it. The two overlap by half a cycle, so the OR never glitches. Both
+    // reset high: RSTN is released on a falling edge, so a copy reset low
+    // would miss the first frame and SAMPLE would fall half a cycle early.
     logic sample_rise;
     logic sample_fall;
     logic reset_hold;
@@ -71,7 +73,7 @@ module csar_sar #(
     end
 
     always_ff @(negedge CLK or negedge RSTN) begin
-        if (!RSTN) sample_fall <= 1'b0;
+        if (!RSTN) sample_fall <= 1'b1;
         else       sample_fall <= sample_rise;
     end
 
