@@ -119,18 +119,17 @@ as in the table below.
 Every code was right. The reset test read 283 times and found
 unknown_outputs = 0.
 
-The six failures are a miss of the logic_bench row, two at each of the three
-releases. In the first frame after a release SAMPLE falls at the rising
-edge into cycle 1, half a cycle early. The falling-edge copy of SAMPLE is
-still held in reset at the falling edge where RSTN rises, so it is not
-set in cycle 0 of that frame and cannot hold SAMPLE up to the falling edge
-of cycle 1. The frame is never read, since DRDY waits 1024 clocks, and the
-gate switch still opens before CONV rises. The timing of the csar
-architecture, Section 4, makes no exception for this frame, so the check
-stays. In a copy of the same commit with that flip-flop's reset value set
-to 1 in rtl/csar_sar.sv, the bench gave failures = 0 with the same 182310
-checks, and the wake-up bench gave the same figures as on the unchanged
-RTL, on the RTL and on the gate netlist.
+The six failures were two at each of the three releases. In the first
+frame after a release SAMPLE fell at the rising edge into cycle 1, half a
+cycle early. The falling-edge copy of SAMPLE was still held in reset at the
+falling edge where RSTN rises, so it was not set in cycle 0 of that frame
+and could not hold SAMPLE up to the falling edge of cycle 1. The frame is
+never read, since DRDY waits 1024 clocks, but the timing of the csar
+architecture, Section 4, makes no exception for it. The flip-flop now
+resets high (design notes, Section 5.3). On commit 35fe0e5, with that
+change, the bench gave failures = 0 and checks = 182310, the reset test
+unknown_outputs = 0, and the wake-up count in Icarus the same figures as
+before on the RTL and on the gate netlist.
 
 ## 7 Planted fault
 
@@ -141,4 +140,6 @@ checks can see it. Applied with `patch -p1` to a copy of commit 4bf4fac, with
 `sh tools/logic_bench.sh` run there, the bench gave failures = 2491: 2484
 in the drdy class, the 6 of Section 6 and one in the sequence class,
 where DRDY was not high at the point where the bench drops EN. With the
-reset fix of Section 6 also in the copy it gave failures = 2485.
+reset fix of Section 6 also in the copy it gave failures = 2485, and so
+did a copy of commit 35fe0e5 with the patch, whose hunk now sits two lines
+lower.
