@@ -413,6 +413,21 @@ mismatch it ran in 21 s against 162 s, with the same full scale, DNL and
 INL to the printed digits (1019.7 nA, 0.0246 and 0.0145 LSB). supply_na is
 now the DAC's current alone.
 
+4.8 Power deck, further attempts
+--------------------------------
+
+Three more variants of the power deck ran by hand on commit dbd4aa4 at tt,
+with the clock started at 30 us so that the first edge came early. With
+Norton supplies under reltol=1e-3 and vntol=1e-5, the options of the
+convert benches, the run stopped at EN's rise. With Norton supplies, and
+with supplies behind 10 Ohm, under the wakeup_gates bench's abstol=1e-13,
+chgtol=1e-16 and pivrel=0.1, the bias came up (VBP 336 mV below VDDA at
+30 us) and both runs stopped at the first rising clock edge. Every one
+stopped with a time step too small on VDDA, as before. The wakeup_gates
+bench, which runs the same gate netlist and csar_power without the analog
+blocks, runs through its clock edges under those options, so the stop
+comes with the analog blocks on the same run as the gate netlist.
+
 5. Controller clamps
 ====================
 

@@ -50,39 +50,46 @@ The table below gives each row of the specification, and the project's own
 rows, with its figure. The DAC and the comparator are drawn (layout/) and
 simulated on their extracted netlists (capacitance only); the other blocks
 are schematics with junction areas. Every figure comes from `signoff run`
-within `.ci/run` on a clean clone with an empty HOME, run F, of the commit
-"Standby and wake-up benches mended after run E, run time and review
-records", unless another run is named. Run E was the same on the commit
-"Faster converter benches, minimum comparator reset switches, B and BN
-unclamped, bias fault, error budget and crossing runs", which differed
-only in the standby and wakeup_gates benches. Where a run gave no value,
-the reason stands in signoff/pending.
+within `.ci/run` on a clean clone with an empty HOME, run G, of the commit
+"DAC fault's effect on the model's weights recorded; its open item
+closed", unless another run is named. Run G ended SIGNOFF OPEN for csar
+(30 of 31 spec items passed, the one failing item on signoff/pending) and
+SIGNOFF PASS for csar_dac and csar_comparator, with 215 tests passed.
+doc/datasheet.rst gives the same figures with its curves.
 
 | row | limit | figure | corner | view |
 |---|---|---|---|---|
-| codes_typical, worst code error | 1 LSB | 1 LSB: codes 2, 253, 36, 214, 72, 178, 108, 142 for the eight inputs in order | tt | extracted DAC and comparator |
+| codes_typical, worst code error | 1 LSB | 1 LSB: codes 2, 252, 36, 214, 72, 178, 108, 142 for the eight inputs in order | tt | extracted DAC and comparator |
 | codes, worst code error | 1 LSB | 1 LSB at every corner; slow 2, 253, 37, 214, 72, 178, 108, 142; fast 3, 252, 37, 214, 72, 178, 108, 142 | all | extracted DAC and comparator |
 | codes_after_full_scale (own row) | 1 LSB | 1 LSB at every corner: 10.9 nA and 0 read 2 and 0 | all | extracted DAC and comparator |
 | convert_bias_on (own row) | 150 mV at least | 309.8, 377.4, 223.5 mV | tt, slow, fast | extracted DAC and comparator |
 | convert_frame_edges (own row) | 0 | 0 | all | extracted DAC and comparator |
-| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.08 to 0.57 LSB | tt | extracted DAC |
+| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.07 to 0.56 LSB | tt | extracted DAC |
 | dac_inl, 10 fixed-seed samples | 1 LSB | 0.08 to 0.28 LSB | tt | extracted DAC |
-| comparator_resolve, 2 nA either side | 500 ns | 90 ns; every trial decided right, the recovery trials with 2.6 and -3.2 nA applied; COMP 46.9, 45.8 and 39.4 fF at codes 0, 128 and 255 against the plan's 30 fF | slow | extracted DAC and comparator |
-| sample_hold, held-current error over 10 us | 0.5 LSB | 0.392 LSB, drain step 0.46 mV, drain margin 83 mV | fast | extracted DAC and comparator |
-| sample_hold_slow (own row) | 0.5 LSB | 0.228 LSB, drain step 0.26 mV, drain margin 244 mV | slow | extracted DAC and comparator |
-| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.12 to 0.32 LSB | tt | schematic |
+| comparator_resolve, 2 nA either side | 500 ns | 90 ns; every trial decided right; COMP 46.9, 45.8 and 39.4 fF at codes 0, 128 and 255 against the plan's 30 fF | slow | extracted DAC and comparator |
+| sample_hold, held-current error over 10 us | 0.5 LSB | 0.391 LSB | fast | extracted DAC and comparator |
+| sample_hold_slow (own row) | 0.5 LSB | 0.228 LSB | slow | extracted DAC and comparator |
+| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.10 to 0.25 LSB | tt | schematic |
 | bias_startup, 0.2% settling | 500 us | 185 us | slow | extracted DAC |
 | bias_loop, phase margin | 45 deg | 56.8, 67.7, 53.5 deg | tt, slow, fast | extracted DAC |
 | power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, from the operating point with EN high) | tt | |
 | standby | 300 nW | 229.1 nW, least supply current 80.1 nA | fast | extracted DAC and comparator |
 | wakeup release and DRDY (own rows) | ordered release, no DRDY | RSTN 1.98 clocks after VDDL is up, no DRDY | tt | gate netlist as transistors |
 | wakeup count and frames (own rows) | 1024 to 1034 clocks | first DRDY at clock 1030, none earlier, every frame ten clocks | | RTL and gate netlist in Icarus |
-| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 38, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
-| model_agreement, ENOB, logic, flow | | not built yet | | |
+| model_agreement, eight-point set | 1 LSB | 1 LSB at every corner | all | model against extracted DAC and comparator |
+| enob (stretch) | 7.2 bit | 6.80, 6.72, 6.90 bit, noise estimated from .noise (not met, on signoff/pending) | tt, slow, fast | model |
+| logic_bench, logic_checks | 0 failures, 1 check at least | 0 failures in 182310 checks | | model and RTL in Icarus |
+| logic_reset | 0 | 0 unknown outputs | | RTL in Icarus |
+| flow_setup_slow, flow_hold_slow, 5% derate | 0 ns | 98.86 and 0.415 ns | slow | routed gate netlist |
+| flow_setup_fast, flow_hold_fast, 5% derate | 0 ns | 99.54 and 0.175 ns | fast | routed gate netlist |
+| flow_route | 0 | 0 | | routed gate netlist |
+| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 37, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
 
 The plan's error budget by source, measured at each corner, is in
-doc/error_budget.md, and the block benches at the crossing corners are in
-doc/crossings.md.
+doc/error_budget.md, the block benches at the crossing corners are in
+doc/crossings.md, the model's longer runs are in doc/model.md, the logic
+bench is described in doc/logic_bench.md and the routed controller in
+doc/flow.md.
 
 ### 2.2 Run time
 
@@ -90,40 +97,38 @@ Every whole-converter bench starts in standby (EN low, clock held low,
 controller in reset), whose operating point is unique at every corner. EN
 rises at 2 us and the clock starts at 250 us, once the bias has settled.
 The table below gives the analysis time that ngspice printed for each run
-in run F, against the budget of 15 CPU minutes for one run. That
-figure counts the time a run waits for a core as well, and the three
+in run G, against the budget of 15 CPU minutes for one run. That figure
+counts the time a run waits for a core as well, and the three
 configurations run at once on 8 cores, so it is an upper bound of the
-run's CPU time. By hand on the same work tree, with about eight runs
-sharing the machine, /usr/bin/time gave 11.4 CPU minutes for convert at
-tt, 6.3 for convert_step at fast, 4.4 for sample_hold at fast and 3.8 for
-the comparator at slow (doc/design_notes.rst 4.6).
+run's CPU time; the printed times add up to 172 minutes, against 149.0
+minutes of CPU for the whole of `.ci/run`. By hand, with few other runs on
+the machine, /usr/bin/time gave 8.8 CPU minutes for the whole model bench
+at tt and 8.3 at slow, and 0.35 to 0.85 minutes for one dac_sweep run.
 
 Times are in minutes.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 14.8 | 14.4 | 15.2 |
-| convert_step | 5.4 | 5.0 | 5.5 |
-| convert_200k | 11.1 | | |
-| sample_hold | | 3.8 | 6.4 |
-| comparator, in csar and in csar_comparator | | 5.4, 6.2 | |
-| power (tt, stopped at the first clock edge) | 9.2 | | |
-| bias_startup | | 4.1 | |
-| bias_loop | 0.3 | 0.2 | 0.2 |
-| dac_sweep, each of 10 samples, in csar and in csar_dac | 1.3 to 3.9, 1.5 to 6.3 | | |
-| standby | | | 0.6 |
-| wakeup_gates | 4.1 | | |
+| convert | 13.1 | 12.2 | 13.8 |
+| model, its transistor run (the whole bench about 1.5 more) | 11.0 | 10.7 | 11.9 |
+| convert_step | 5.7 | 4.5 | 5.8 |
+| convert_200k | 9.2 | | |
+| sample_hold | | 3.2 | 5.9 |
+| comparator, in csar and in csar_comparator | | 4.6, 5.8 | |
+| power (tt, stopped at the first clock edge) | 8.2 | | |
+| bias_startup | | 3.8 | |
+| bias_loop | 0.5 | 0.4 | 0.4 |
+| dac_sweep, each of 10 samples, in csar, in csar_dac and in its fault | 0.7 to 1.4 | | |
+| standby | | | 0.3 |
+| wakeup_gates | 4.5 | | |
 
-Run F took 1183 s of wall time on 8 cores and 134.9 minutes of CPU
-(user and system, /usr/bin/time around `.ci/run`), against the budget of
-30 minutes and 150 CPU minutes. The printed times above add to about 170
-minutes, so a run used about four fifths of what it printed; convert at
-fast printed 15.2 minutes against the 15-minute budget of one run, and
-its own CPU time was not measured in CI, so the item ci_budget stays on
-signoff/pending for that one figure. memory_offset prints no analysis
-time, and the wake-up count in Icarus takes seconds. Run E took 2206 s and
-162 CPU minutes, 30 of them in a standby run that did not finish (design
-notes, Section 4.6).
+Run G took 1316 s of wall time on 8 cores and 149.0 minutes of CPU (user
+and system, /usr/bin/time around `.ci/run`), against the budget of 30
+minutes and 150 CPU minutes, so the CPU budget is met with one minute to
+spare. The model bench's transistor run and the flow were new in run G,
+and the DAC sweeps cost less than half of run F's (design notes, Section
+4.7). The logic bench, the reset test and the wake-up count in Icarus take
+seconds, and the flow about 3 CPU minutes.
 
 ### 2.3 Earlier runs
 
@@ -135,6 +140,7 @@ The documents in doc/ also name earlier runs, listed below.
 | C | whole `.ci/run` on a clean clone, 2809 s and 217 CPU minutes | "Memory offset row, per-run analysis time in the benches, pending list and review rows for the corner work" |
 | D | `signoff sim signoff/csar.toml comparator --corner slow` | "Comparator bench reads the held current at the memory's output" |
 | E | whole `.ci/run` on a clean clone, 2206 s and 162 CPU minutes | "Faster converter benches, minimum comparator reset switches, B and BN unclamped, bias fault, error budget and crossing runs" |
+| F | whole `.ci/run` on a clean clone, 1183 s and 134.9 CPU minutes, SIGNOFF OPEN with 21 of 31 spec items passed | "Standby and wake-up benches mended after run E, run time and review records" |
 
 ### 2.4 Differences from the plan
 
@@ -151,15 +157,20 @@ levels once VDDL is up and the DAC's bit lines are tied in standby. The
 analog benches run a build of the controller whose wake-up is 4 clocks,
 while the product's 1024-clock count runs on the RTL and the gate netlist
 in Icarus. The drawn DAC is 322.8 um by 56.1 um, against the plan's 120 um
-by 120 um, since its units stay single devices of 1.5 um by 16 um.
+by 120 um, since its units stay single devices of 1.5 um by 16 um. The
+controller has 35 flip-flops rather than about 45. The model fits no
+comparator offset, and its noise, estimated from .noise, is larger than the
+plan's budget for the memory (datasheet, Section 6).
 doc/design_review.rst and doc/design_notes.rst give the reasons.
 
 ## 3 Use
 
 The project needs the sign-off command `signoff`, installed on the machine,
 together with ngspice, xschem, Verilator, Yosys, Icarus Verilog, Magic,
-Netgen, KLayout and the IHP SG13G2 kit under PDK_ROOT. Only SIGNOFF PASS, the last line of `signoff run`, is signed off;
-SIGNOFF OPEN means that every failing item stands in signoff/pending.
+Netgen, KLayout, OpenROAD with OpenSTA and its flow scripts (ORFS, under
+FLOW_HOME or /opt/orfs/flow), and the IHP SG13G2 kit under PDK_ROOT. Only
+SIGNOFF PASS, the last line of `signoff run`, is signed off; SIGNOFF OPEN
+means that every failing item stands in signoff/pending.
 
 On a fresh machine, the main job converts the eight inputs at the typical
 corner and prints their codes:
@@ -174,10 +185,17 @@ the list of open items:
 `make check` is what CI runs (.ci/run installs the packages first). `make
 layout` draws the DAC and the comparator into build/layout/, and `make
 layout_rules` measures LU.b and the wide-metal spacings on both layouts.
-Two longer runs stay outside CI and are recorded in doc/: `make
+The longer runs stay outside CI and are recorded in doc/: `make
 error_budget` measures the plan's error budget by source at the three
-corners, and `make -j3 crossings` runs each block's shortest bench at the
-four crossing corners.
+corners, `make -j3 crossings` runs each block's shortest bench at the four
+crossing corners, `make model_inputs` compares the model with the
+transistors on inputs outside the eight-point set, `make
+model_fault_weights` runs the model bench on a copy with the DAC's planted
+fault, `make power_blocks` measures the analog blocks' supply currents, and
+`make flow_png flow_cells` draws the routed controller and counts its
+cells. `make datasheet_plots RUN=FOLDER LABEL=NAME` draws the datasheet's
+curves from a whole sign-off run's build/signoff folder; it needs
+matplotlib, which CI does not install.
 
 ## 4 Files
 
@@ -189,9 +207,11 @@ four crossing corners.
 | spice/csar_adc.spice | the top level, hand written |
 | spice/csar_sar_cosim.spice | the controller under ngspice's d_cosim |
 | rtl/csar_sar.sv | the SAR controller |
-| tb/ | ngspice benches, one a row, and the Icarus bench of the wake-up count |
-| tools/ | measurements read by the benches, and the netlist writer of the logic |
+| model/csar_adc_model.sv | the converter's real-number model |
+| flow/ | the controller through the kit's stock OpenROAD flow, with its constraints |
+| tb/ | ngspice benches, one a row, the model's decks, and the Icarus benches of the wake-up count, the logic and the reset |
+| tools/ | measurements read by the benches, the model bench, the flow's figures, the netlist writer of the logic, the netlist comparison of redrawn schematics and the datasheet's curves |
 | tests/ | tests of the measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (csar, csar_dac, csar_comparator), the specification's limits and the open items |
 | mk/ | make fragments of the logic, the layouts and the runs outside CI, with the configurations of the latter |
-| doc/ | design review, design notes, the bias and DAC notes, the error budget, the crossing runs, and the layout notes with their pictures |
+| doc/ | the datasheet with its curves, design review, design notes, the bias and DAC notes, the error budget, the crossing runs, the model runs, the logic bench, the flow, the layout notes and the schematic notes with their pictures |
