@@ -6,7 +6,7 @@ csar_sar, the converter's successive-approximation controller
 (rtl/csar_sar.sv), is placed and routed by the kit's stock OpenROAD flow
 (ORFS, platform ihp-sg13g2) from the gate netlist build/csar_sar.v, the
 same netlist that the transistor benches simulate, so the flow's own
-synthesis is skipped. The netlist holds 141 cells of sg13g2_stdcell, 35 of
+synthesis is skipped. The netlist holds 140 cells of sg13g2_stdcell, 35 of
 them flip-flops. `sh flow/run.sh` runs the flow, checks the routed GDS,
 times it at the slow and fast corners and prints the figures of the flow
 rows. Its settings are in flow/config.mk and its constraints in
@@ -99,7 +99,9 @@ The figures below come from `signoff sim signoff/csar.toml flow` on the
 commit "Controller through the stock flow: SDC, ORFS settings, corner
 timing and the flow bench" (f9a0963), and `make flow_png flow_cells` gave
 the same figures. The following table gives each figure with its worst
-path.
+path. In run G, the whole CI run on commit dbd4aa4 after the controller's
+SAMPLE term was changed to reset high, the same bench read 98.859, 0.415,
+99.544 and 0.175 ns and 0 violations.
 
 | figure | value | worst path |
 |---|---|---|
@@ -126,7 +128,11 @@ seconds.
 The routed block has 999 cells more than the gate netlist, as
 `make flow_cells` prints (tools/flow_cells.py, which counts the DEF's
 placed cells against build/csar_sar.v). The following table gives the cell
-types whose count changed. The other 20 types, 127 cells, are unchanged.
+types whose count changed, from the gate netlist and routed block of run G.
+The other 20 types, 127 cells, are unchanged. The run on f9a0963 gave 141
+and 1140 cells, with one inverter more in the gate netlist before SAMPLE's
+falling-edge term was made to reset high, and 64 and 878 filler cells of
+the two sizes.
 
 | cell | gate netlist | routed | change |
 |---|---:|---:|---:|
@@ -134,10 +140,10 @@ types whose count changed. The other 20 types, 127 cells, are unchanged.
 | sg13g2_buf_2 | 0 | 1 | +1 |
 | sg13g2_buf_4 | 0 | 9 | +9 |
 | sg13g2_dlygate4sd3_1 | 0 | 1 | +1 |
-| sg13g2_inv_1 | 14 | 18 | +4 |
-| sg13g2_fill_1 | 0 | 64 | +64 |
-| sg13g2_fill_2 | 0 | 878 | +878 |
-| total | 141 | 1140 | +999 |
+| sg13g2_inv_1 | 13 | 17 | +4 |
+| sg13g2_fill_1 | 0 | 81 | +81 |
+| sg13g2_fill_2 | 0 | 861 | +861 |
+| total | 140 | 1139 | +999 |
 
 The additions have the following sources.
 
@@ -154,7 +160,7 @@ The additions have the following sources.
 
 No tie cells are needed, since the netlist holds no constant, and the kit
 has no tap or end-cap cells. No antenna diode was inserted, and no cell of
-the gate netlist was resized: all 141 keep their type, apart from the
+the gate netlist was resized: all 140 keep their type, apart from the
 cloned inverter.
 
 ## 7 Limits of this run
