@@ -90,10 +90,7 @@ def codes(run, out, label):
 # Bias start-up
 # ----------------------------------------------------------------------------
 def bias_startup(run, out, label):
-    table = run / "csar/spec/bias_startup/slow/bias_startup.txt"
-    rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
-    names = rows[0]
-    data = {name: [float(row[index]) for row in rows[1:]] for index, name in enumerate(names)}
+    data = read_table(run / "csar/spec/bias_startup/slow/bias_startup.txt", ["dac", "ja"])
     time = [t * 1e6 for t in data["time"]]
     figure, axis = plot.subplots(figsize=SIZE)
     for name, scale, text in (("dac", 1e9 / 255, "DAC full scale / 255"), ("ja", 1e9 / 64, "J / 64")):

@@ -24,16 +24,21 @@ END_BEFORE = 0.5e-6
 MIN_FRAMES = 3
 
 
-def memory_offset(data, half):
-    times = data["time"]
-    rises = crossings(times, data["conv"], half, rising=True)
-    falls = crossings(times, data["conv"], half, rising=False)
+def hold_reads(times, conv, half):
+    """(first, last) read times of each whole CONV pulse, in order."""
+    rises = crossings(times, conv, half, rising=True)
+    falls = crossings(times, conv, half, rising=False)
     reads = []
     for rise in rises:
         later = [fall for fall in falls if fall > rise]
-        if not later:
-            continue
-        reads += [rise + AFTER_RISE, later[0] - END_BEFORE]
+        if later:
+            reads.append((rise + AFTER_RISE, later[0] - END_BEFORE))
+    return reads
+
+
+def memory_offset(data, half):
+    times = data["time"]
+    reads = [moment for pair in hold_reads(times, data["conv"], half) for moment in pair]
     frames = len(reads) // 2
     if frames < MIN_FRAMES:
         raise WaveformError(f"{frames} whole CONV pulses, expected {MIN_FRAMES} or more")

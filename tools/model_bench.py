@@ -36,7 +36,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from codes import CodeError, parse as parse_frames   # noqa: E402
-from waveform import WaveformError, crossings, read_table, value_at   # noqa: E402
+from linearity import SweepError, read_sweep   # noqa: E402
+from memory_offset import hold_reads   # noqa: E402
+from waveform import WaveformError, read_table, value_at   # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -44,8 +46,6 @@ from waveform import WaveformError, crossings, read_table, value_at   # noqa: E4
 UNIT_NA          = 4.0          # IUNIT of every bench
 FULL_SCALE_NA    = 1020.0
 HALF_UNIT_NA     = 2.0          # ideal half unit of the memory bench
-FIRST_READ       = 1.0e-6       # held current read after CONV rises
-LAST_READ        = 0.5e-6       # and before CONV falls
 PERIOD           = 1.0e-6
 WINDOW           = 0.5e-6       # comparator decides in the low half
 SAMPLE_FALL      = 1.5e-6       # SAMPLE falls 1.5 clocks into a frame
@@ -163,23 +163,12 @@ def solve(matrix, vector):
 
 
 def fit_dac(path):
-    """{zero, bit0..bit7 in nA, worst residual} from the sweep table:
-    columns step, code, current in nA, one row a code."""
+    """{zero, bit0..bit7 in nA, worst residual} from the sweep table that
+    tools/linearity.py reads."""
     try:
-        rows = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    points = []
-    for number, row in enumerate(rows, start=1):
-        try:
-            code, current = float(row[1]), float(row[2])
-        except (IndexError, ValueError) as error:
-            raise BenchError(f"{path}: unreadable row {number}") from error
-        if code != round(code) or not 0 <= code <= 255 or math.isnan(current):
-            raise BenchError(f"{path}: row {number} has code {row[1]}")
-        points.append((int(round(code)), current))
-    if sorted(code for code, _ in points) != list(range(256)):
-        raise BenchError(f"{path}: the sweep does not hold each of the 256 codes once")
+        points = list(enumerate(read_sweep(path)))
+    except SweepError as error:
+        raise BenchError(str(error)) from error
     design = [[1.0] + [float(code >> bit & 1) for bit in range(8)] for code, _ in points]
     normal = [[sum(row[i] * row[j] for row in design) for j in range(9)] for i in range(9)]
     right = [sum(row[i] * current for row, (_, current) in zip(design, points)) for i in range(9)]
@@ -199,57 +188,44 @@ def memory_parameters(path):
         data = read_table(path, ["held", "iin", "conv", "vddd"])
     except WaveformError as error:
         raise BenchError(str(error)) from error
-    times, half = data["time"], 0.5 * data["vddd"][0]
-    rises = crossings(times, data["conv"], half, rising=True)
-    falls = crossings(times, data["conv"], half, rising=False)
+    times = data["time"]
     frames = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if later:
-            first, last = rise + FIRST_READ, later[0] - LAST_READ
-            try:
-                frames.append((value_at(times, data["iin"], first),
-                               value_at(times, data["held"], first),
-                               value_at(times, data["held"], last)))
-            except WaveformError as error:
-                raise BenchError(str(error)) from error
+    for first, last in hold_reads(times, data["conv"], 0.5 * data["vddd"][0]):
+        try:
+            frames.append((value_at(times, data["iin"], first),
+                           value_at(times, data["held"], first),
+                           value_at(times, data["held"], last), last - first))
+        except WaveformError as error:
+            raise BenchError(str(error)) from error
     if len(frames) < 2:
         raise BenchError(f"{path}: {len(frames)} whole CONV pulses, expected 2 or more")
-    (zero_in, zero_first, zero_last), (full_in, full_first, full_last) = frames[:2]
+    (zero_in, zero_first, zero_last, span), (full_in, full_first, full_last, _) = frames[:2]
     if abs(zero_in) > 1e-12 or abs(full_in - FULL_SCALE_NA * 1e-9) > 1e-12:
         raise BenchError(f"{path}: the first two frames hold {zero_in:g} A and {full_in:g} A, not 0 and full scale")
     return {"offset": zero_first - HALF_UNIT_NA * 1e-9,
             "gain": (full_first - zero_first) / (full_in - zero_in),
             "drift_zero": zero_last - zero_first,
             "drift_full": full_last - full_first,
-            "hold_span_ns": (falls_after(falls, rises[0]) - LAST_READ - rises[0] - FIRST_READ) * 1e9}
-
-
-def falls_after(falls, moment):
-    return min(fall for fall in falls if fall > moment)
+            "hold_span_ns": span * 1e9}
 
 
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 def read_spectrum(path):
+    """Rows of frequency, output and input-referred density from a noise
+    table written by wrdata."""
     try:
-        rows = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if len(rows) < 3 or [name.lower() for name in rows[0]] != ["frequency", "onoise_spectrum", "inoise_spectrum"]:
+        data = read_table(path, ["onoise_spectrum", "inoise_spectrum"])
+        with open(path) as table:
+            scale = table.readline().split()[0].lower()
+    except (WaveformError, OSError) as error:
+        raise BenchError(str(error)) from error
+    if scale != "frequency":
         raise BenchError(f"{path}: not a noise table")
-    spectrum = []
-    for number, row in enumerate(rows[1:], start=2):
-        try:
-            values = [float(field) for field in row]
-        except ValueError as error:
-            raise BenchError(f"{path}: unreadable row {number}") from error
-        if len(values) != 3 or any(math.isnan(value) or value < 0 for value in values):
-            raise BenchError(f"{path}: row {number} is not three non-negative numbers")
-        spectrum.append(values)
-    if any(later[0] <= earlier[0] for earlier, later in zip(spectrum, spectrum[1:])):
-        raise BenchError(f"{path}: frequency does not rise")
+    spectrum = [list(row) for row in zip(data["time"], data["onoise_spectrum"], data["inoise_spectrum"])]
+    if any(value < 0 for row in spectrum for value in row):
+        raise BenchError(f"{path}: a negative frequency or density")
     return spectrum
 
 
