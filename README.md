@@ -55,7 +55,10 @@ within `.ci/run` on a clean clone with an empty HOME, run G, of the commit
 closed", unless another run is named. Run G ended SIGNOFF OPEN for csar
 (30 of 31 spec items passed, the one failing item on signoff/pending) and
 SIGNOFF PASS for csar_dac and csar_comparator, with 215 tests passed.
-doc/datasheet.rst gives the same figures with its curves.
+doc/datasheet.rst gives the same figures with its curves. Run H, the same
+on the commit "Model bench reads the DAC sweep, hold windows and noise
+tables with the project's existing readers", gave the same verdicts and
+figures.
 
 | row | limit | figure | corner | view |
 |---|---|---|---|---|
@@ -125,7 +128,8 @@ Times are in minutes.
 Run G took 1316 s of wall time on 8 cores and 149.0 minutes of CPU (user
 and system, /usr/bin/time around `.ci/run`), against the budget of 30
 minutes and 150 CPU minutes, so the CPU budget is met with one minute to
-spare. The model bench's transistor run and the flow were new in run G,
+spare. Run H took 1286 s and 147.3 CPU minutes, and no run printed more
+than 13.2 minutes. The model bench's transistor run and the flow were new in run G,
 and the DAC sweeps cost less than half of run F's (design notes, Section
 4.7). The logic bench, the reset test and the wake-up count in Icarus take
 seconds, and the flow about 3 CPU minutes.
