@@ -16,7 +16,7 @@ CELLS    := csar_bias csar_memory csar_dac_unit csar_comparator csar_power
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists logic test check convert clean
-all: netlists logic build/kit_cells.spice layout
+all: netlists logic build/kit_cells.spice build/csar_adc_metered.spice layout
 
 netlists: $(NETLISTS)
 
@@ -40,6 +40,15 @@ build/kit_cells.spice:
 	@mkdir -p build
 	echo ".include $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" > $@
 
+# ----------------------------------------------------------------------------
+# Top level with current meters
+# ----------------------------------------------------------------------------
+# The benches that read the held current at the memory's output and the
+# DAC's current at its port include this copy; the product has no meter.
+build/csar_adc_metered.spice: spice/csar_adc.spice tools/metered_top.py
+	@mkdir -p build
+	$(PYTHON) tools/metered_top.py $< $@
+
 include mk/logic.mk
 
 # ----------------------------------------------------------------------------
@@ -55,7 +64,7 @@ layout: layout_dac layout_comparator
 # ----------------------------------------------------------------------------
 convert: all
 	signoff sim signoff/csar.toml convert --corner tt
-	@grep '^frame ' build/signoff/csar.sim.convert/spec/convert/tt/run.log
+	@grep '^point \|^code_error_lsb' build/signoff/csar.sim.convert/spec/convert/tt/command.log
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -63,7 +72,7 @@ test:
 # ----------------------------------------------------------------------------
 # Longer runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
--include mk/error_budget.mk mk/crossings.mk mk/model.mk mk/flow.mk mk/datasheet.mk
+-include mk/error_budget.mk mk/crossings.mk mk/code_crossings.mk mk/model.mk mk/flow.mk mk/datasheet.mk
 
 # Every configuration in signoff/ runs whole, all three at once so that the
 # long converter runs overlap the block configurations. The check passes

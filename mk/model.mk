@@ -2,7 +2,7 @@
 # model.mk  model runs outside CI, recorded in doc/model.md
 # ============================================================================
 # Included by the top Makefile. Each target is one or more runs of the
-# model bench through signoff sim, about ten CPU minutes each, and needs
+# convert bench through signoff sim, about ten CPU minutes each, and needs
 # what make all builds.
 #   make model_inputs            model against transistors, other inputs, tt
 #   make model_fault_weights     bit weights with the DAC bit-map fault, tt
@@ -16,7 +16,7 @@ MODEL_COPY   := build/model_fault_copy
 # Inputs outside the eight-point set
 # ----------------------------------------------------------------------------
 model_inputs:
-	CSAR_MODEL_INPUTS="$(MODEL_INPUTS)" signoff sim signoff/csar.toml model --corner tt \
+	CSAR_MODEL_INPUTS="$(MODEL_INPUTS)" signoff sim signoff/csar.toml convert --corner tt \
 	  --out build/signoff/model_inputs
 
 # ----------------------------------------------------------------------------
@@ -31,4 +31,4 @@ model_fault_weights:
 	cp -r build/xschem build/kit_cells.spice build/csar_sar_bench.so $(MODEL_COPY)/build/
 	cd $(MODEL_COPY) && patch -p1 < tests/faults/dac_bit7_unit_to_bit6.patch
 	cd $(MODEL_COPY) && python3 spice/gen_csar_dac.py > spice/csar_dac.spice && $(MAKE) layout
-	cd $(MODEL_COPY) && signoff sim signoff/csar.toml model --corner tt --out build/signoff/model_fault
+	cd $(MODEL_COPY) && signoff sim signoff/csar.toml convert --corner tt --out build/signoff/model_fault

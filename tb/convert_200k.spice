@@ -6,6 +6,7 @@
 .param    period = 0.5u
 .csparam  period = 0.5u
 .csparam  step   = 0
+.include  spice/csar_adc.spice
 .include  tb/convert_common.inc
 
 .end

@@ -12,20 +12,26 @@
 * clocks after the clock starts, and steps IIN just after it and after
 * every later edge: through the eight-point set or, with step = 1, from the
 * full scale held through the first frame to 10.9 nA, back to full scale
-* and to 0. Each result is read at the DRDY pulse of the next frame. The
-* including deck sets the clock period and step.
+* and to 0. With step = 2 the input stays at 1018.4 nA, 0.4 LSB below a code
+* centre near full scale, for three more frames, and the currents at the
+* memory's output, the DAC's port and the pin are written to
+* convert_hold.txt, which needs the metered top level. Each result is read
+* at the DRDY pulse of the next frame. The including deck sets the clock
+* period and step, and includes the top level.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
 .include spice/csar_sar_cosim.spice
-.include spice/csar_adc.spice
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
 
 * The transient in standby stops with a time step too small at the slow
 * corner under reltol=1e-4, and at EN's rise at the fast corner under the
 * default vntol of 1 uV. doc/design_notes.rst 4.5 gives the runs that
-* compare the codes and the held current under these settings.
-.options reltol=1e-3 vntol=1e-5
+* compare the codes and the held current under these settings. With the
+* driver line and the dump holder it also stopped at EN's rise at tt and
+* slow, where the VDDL header switches on, until abstol and chgtol were
+* tightened (Section 7.3).
+.options reltol=1e-3 vntol=1e-5 abstol=1e-13 chgtol=1e-16
 
 .param   enable_at = 2u
 .param   clock_at  = 250u
@@ -48,9 +54,10 @@ Cddd     vddd       0    100p
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T
-Iin      0          iin dc 0
-Cin      iin        0 1p
-Rin      iin        0 10G
+Iin      0          iin_source dc 0
+Cin      iin_source 0 1p
+Rin      iin_source 0 10G
+Vmeter_in iin_source iin 0
 
 * Clock and enable, 2 ns edges through 1 kOhm
 Vclock   clock_src  0 PULSE(0 {vddd} {clock_at+period/2} 2n 2n {period/2-2n} {period})
@@ -82,15 +89,23 @@ let frame = 10 * period
 
 * inputs in nA, one a frame from the second frame on, and the input held
 * from the start; group 1 is the eight-point set, group 2 the frames right
-* after full scale
+* after full scale, group 3 the held input
 if step eq 0
   let held_na = 10.9
   compose inputs values 10.9 1013.3 147.3 858.2 289.7 712.9 433.1 571.4
   compose groups values 1 1 1 1 1 1 1 1
-else
+end
+if step eq 1
   let held_na = 1013.3
   compose inputs values 10.9 1013.3 0
   compose groups values 2 0 2
+end
+if step eq 2
+  let held_na = 1018.4
+  compose inputs values 1018.4 1018.4 1018.4
+  compose groups values 3 3 3
+  save v(xadc.rst) v(xadc.vbpc) v(xadc.vbpcd) v(xadc.dump) v(xadc.comp) i(vmeter_in)
+  save i(v.xadc.vmeter_memory) i(v.xadc.vmeter_dac) i(v.xadc.vmeter_half)
 end
 let frames = length(inputs)
 let value = held_na * 1e-9
@@ -175,7 +190,28 @@ while k lt frames
   if groups[k] eq 2
     echo "frame group=step iin_na=$&iin_na code=$&code drdy=$&flag"
   end
+  if groups[k] eq 3
+    echo "frame group=held iin_na=$&iin_na code=$&code drdy=$&flag"
+  end
   let k = k + 1
+end
+
+* currents and lines of the held frames, in A and V
+if step eq 2
+  let held_a = i(v.xadc.vmeter_memory)
+  let dac_a = -1 * i(v.xadc.vmeter_dac)
+  let half_a = -1 * i(v.xadc.vmeter_half)
+  let pin_a = i(vmeter_in)
+  let sample = v(xadc.sample)
+  let rst = v(xadc.rst)
+  let vbpc = v(xadc.vbpc)
+  let vbpcd = v(xadc.vbpcd)
+  let dump = v(xadc.dump)
+  let comp = v(xadc.comp)
+  let supply = v(vddd)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata convert_hold.txt held_a dac_a half_a pin_a sample rst vbpc vbpcd dump comp supply
 end
 rusage time
 .endc

@@ -6,6 +6,7 @@
 .param    period = 1u
 .csparam  period = 1u
 .csparam  step   = 1
+.include  spice/csar_adc.spice
 .include  tb/convert_common.inc
 
 .end

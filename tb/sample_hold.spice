@@ -3,23 +3,28 @@
 * sample_hold.spice  held-current error over a 10 us hold
 * ============================================================================
 * The whole converter converts a full-scale input, so COMP makes its real
-* excursions while the memory holds. The clock runs at 800 kHz here, so the
-* hold from SAMPLE falling to the last reset of the frame lasts 10.6 us.
-* The converter starts in standby, EN rises at 2 us and the clock starts
-* once the bias has settled. The controller waits in reset in cycle 0, so
-* the first frame runs from the clock edge that releases reset and the
-* second starts with SAMPLE rising 11.5 clocks after the clock starts. The
-* table covers that second frame alone. tools/hold_error.py reads the
-* memory device's current, its drain and its saturation voltage from it.
+* excursions and the DAC switches as in every conversion while the memory
+* holds. The clock runs at 800 kHz here, so the hold from SAMPLE falling to
+* the last reset of the frame lasts 10.6 us. The converter starts in
+* standby, EN rises at 2 us and the clock starts once the bias has settled.
+* The controller waits in reset in cycle 0, so the first frame runs from
+* the clock edge that releases reset and the second starts with SAMPLE
+* rising 11.5 clocks after the clock starts. The table covers that second
+* frame alone. The metered top level gives the current that the memory's
+* output sinks from COMP and the half unit into SNODE; a meter at the pin
+* gives the input. tools/hold_error.py reads these, and the memory device's
+* drain and saturation voltage.
 
 .include build/kit_cells.spice
 .include spice/csar_dac.spice
 .include spice/csar_sar_cosim.spice
-.include spice/csar_adc.spice
+.include build/csar_adc_metered.spice
 .model csar_sar_logic d_cosim simulation="$ROOT/build/csar_sar_bench.so" delay=200p
 
-* Tolerances as in the convert benches (design notes, Section 4.5)
-.options reltol=1e-3 vntol=1e-5
+* vntol as in the convert benches (design notes, Section 4.5). Under their
+* reltol=1e-3 this deck stopped at the first falling clock edge at fast
+* (Section 7.3).
+.options reltol=1e-4 vntol=1e-5
 
 .param    period    = 1.25u
 .param    enable_at = 2u
@@ -40,9 +45,10 @@ Cddd     vddd       0    100p
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T
-Iin      0          iin 1020n
-Cin      iin        0 1p
-Rin      iin        0 10G
+Iin      0          iin_source 1020n
+Cin      iin_source 0 1p
+Rin      iin_source 0 10G
+Vmeter_in iin_source iin 0
 Vclock   clock_src  0 PULSE(0 {vddd} {clock_at+period/2} 2n 2n {period/2-2n} {period})
 Rclock   clock_src  clk 1k
 Venable  enable_src 0 PWL(0 0 {enable_at} 0 {enable_at+2n} {vddd})
@@ -70,8 +76,8 @@ Cdrdy    drdy       0 20f
 * either side.
 .control
 set num_threads=1
-save @n.xadc.xmemory.xmm.nsg13_lv_nmos[ids] @n.xadc.xmemory.xmm.nsg13_lv_nmos[vdss]
-+ v(xadc.xmemory.d) v(xadc.sample) v(xadc.rst) v(vddd) v(vdda) v(xadc.vbp)
+save @n.xadc.xmemory.xmm.nsg13_lv_nmos[vdss] v(xadc.xmemory.d) v(xadc.sample) v(xadc.rst)
++ v(vddd) v(vdda) v(xadc.vbp) i(v.xadc.vmeter_memory) i(v.xadc.vmeter_half) i(vmeter_in)
 let table_at = clock_at + 11 * period
 let stop_at  = clock_at + 22 * period
 tran 10n $&stop_at $&table_at 50n
@@ -80,14 +86,16 @@ tran 10n $&stop_at $&table_at 50n
 let bias_on_mv = (v(vdda)[0] - v(xadc.vbp)[0]) * 1000
 echo "bias_on_mv = $&bias_on_mv"
 
-let ids    = @n.xadc.xmemory.xmm.nsg13_lv_nmos[ids]
+let held   = i(v.xadc.vmeter_memory)
+let pin    = i(vmeter_in)
+let half   = -1 * i(v.xadc.vmeter_half)
 let vdsat  = @n.xadc.xmemory.xmm.nsg13_lv_nmos[vdss]
 let vd     = v(xadc.xmemory.d)
 let sample = v(xadc.sample)
 let rst    = v(xadc.rst)
 set wr_singlescale
 set wr_vecnames
-wrdata sample_hold.txt ids vd vdsat sample rst vddd
+wrdata sample_hold.txt held pin half vd vdsat sample rst vddd
 rusage time
 .endc
 

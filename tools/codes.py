@@ -8,7 +8,8 @@ error of each group of frames, as "NAME = VALUE" lines for the sign-off.
 A frame line looks like
     frame group=eight iin_na=147.3 code=37 drdy=1
 The ideal code is round(Iin / 4 nA), clipped to 0 and 255. The group that
-the deck must give is named on the command line (--group eight or step);
+the deck must give is named on the command line (--group eight, step or
+held);
 a frame of any other group, or the wrong count, fails.
 """
 
@@ -20,8 +21,8 @@ import sys
 
 LSB_NA   = 4.0
 CODE_MAX = 255
-FIGURES  = {"eight": "code_error_lsb", "step": "step_error_lsb"}
-COUNTS   = {"eight": 8, "step": 2}
+FIGURES  = {"eight": "code_error_lsb", "step": "step_error_lsb", "held": "code_error_lsb"}
+COUNTS   = {"eight": 8, "step": 2, "held": 3}
 
 FRAME = re.compile(r"^frame group=(\w+) iin_na=(\S+) code=(\S+) drdy=(\S+)\s*$")
 

@@ -73,7 +73,7 @@ def transfer(run, out, label):
 def codes(run, out, label):
     figure, axis = plot.subplots(figsize=SIZE)
     for offset, corner in zip((-6, 0, 6), ("tt", "slow", "fast")):
-        log = run / f"csar/spec/convert/{corner}/run.log"
+        log = run / f"csar/spec/convert/{corner}/transistors.log"
         frames = parse_frames(log.read_text().splitlines())
         axis.plot([iin + offset for _, iin, _ in frames], [code - ideal_code(iin) for _, iin, code in frames],
                   "o", color=COLOUR[corner], label=corner)

@@ -4,13 +4,16 @@
 # ============================================================================
 """Reads the sample_hold table and prints the held-current error.
 
-The sampled current is the memory device's current just before SAMPLE falls.
-The held current is read at the end of every comparator reset (RST falling)
-until SAMPLE rises again, where COMP sits at its trip voltage. The error is
-the largest difference, in LSB of 4 nA; the memory drain's largest move and
-the length of the hold are printed too. The drain margin is the least of
-VDS less VDSAT (the model's saturation voltage) at the sample and at every
-reset read, in mV; below zero the device has left saturation.
+The sampled current is the current that enters the memory 20 ns before
+SAMPLE falls: the pin current plus the half unit into SNODE. The held
+current is the current that the memory's output sinks from COMP, read 20 ns
+before every RST fall (the end of each comparator reset, where COMP sits
+near its trip voltage) until SAMPLE rises again. The error is the largest
+|held - sampled|, in LSB of 4 nA; error_signed_na keeps its sign. The
+memory drain's largest move and the length of the hold are printed too.
+The drain margin is the least of VDS less VDSAT (the model's saturation
+voltage) of the memory device at the sample and at every reset read, in mV;
+below zero the device has left saturation.
 """
 
 import os
@@ -18,9 +21,10 @@ import sys
 
 from waveform import WaveformError, crossings, read_table, value_at
 
-LSB       = 4e-9
-BEFORE    = 20e-9
+LSB        = 4e-9
+BEFORE     = 20e-9
 MIN_RESETS = 8
+COLUMNS    = ["held", "pin", "half", "vd", "vdsat", "sample", "rst", "vddd"]
 
 
 def hold_error(data, half):
@@ -35,15 +39,18 @@ def hold_error(data, half):
               if sample_fall < t <= frame_end]
     if len(resets) < MIN_RESETS:
         raise WaveformError(f"{len(resets)} resets in the hold, expected {MIN_RESETS} or more")
-    held = value_at(times, data["ids"], sample_fall - BEFORE)
-    drain = value_at(times, data["vd"], sample_fall - BEFORE)
-    error = max(abs(value_at(times, data["ids"], t - BEFORE) - held) for t in resets)
+    at = sample_fall - BEFORE
+    sampled = value_at(times, data["pin"], at) + value_at(times, data["half"], at)
+    drain = value_at(times, data["vd"], at)
+    errors = [value_at(times, data["held"], t - BEFORE) - sampled for t in resets]
+    worst = max(errors, key=abs)
     step = max(abs(value_at(times, data["vd"], t - BEFORE) - drain) for t in resets)
     reads = [sample_fall] + resets
     margin = min(value_at(times, data["vd"], t - BEFORE) - value_at(times, data["vdsat"], t - BEFORE)
                  for t in reads)
-    return {"error_lsb": error / LSB,
-            "held_na": held * 1e9,
+    return {"error_lsb": abs(worst) / LSB,
+            "error_signed_na": worst * 1e9,
+            "sampled_na": sampled * 1e9,
             "drain_step_mv": step * 1e3,
             "drain_margin_mv": margin * 1e3,
             "hold_us": (resets[-1] - sample_fall) * 1e6}
@@ -52,7 +59,7 @@ def hold_error(data, half):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sample_hold.txt")
     try:
-        data = read_table(path, ["ids", "vd", "vdsat", "sample", "rst", "vddd"])
+        data = read_table(path, COLUMNS)
         half = 0.5 * data["vddd"][0]
         figures = hold_error(data, half)
     except WaveformError as error:

@@ -2,7 +2,7 @@
 # ============================================================================
 # model_bench.py  fits the csar model and checks it on transistors
 # ============================================================================
-"""The sign-off's command bench model, one run a corner.
+"""The sign-off's command bench convert, one run a corner.
 
 1. DAC sweep (tb/dac_sweep.spice) on the extracted DAC: each bit's weight,
    the current at code 0 and the half unit, by a least-squares fit over the
@@ -20,9 +20,10 @@
 
 Every deck is read with its project includes, less the views that the
 sign-off's netlist holds, after the sign-off's header and netlist. The
-figures are printed as "name = number"; code_diff_lsb is the worst
-|model code - transistor code| and enob_bits comes from a three-parameter
-sine fit. A failed simulation, a missing table or an unreadable line stops
+figures are printed as "name = number": code_error_lsb is the transistors'
+worst |code - round(Iin / 4 nA)|, bias_on_mv and frame_edges_missed are
+the transistor deck's own, code_diff_lsb is the worst |model code -
+transistor code| and enob_bits comes from a three-parameter sine fit. A failed simulation, a missing table or an unreadable line stops
 the run with a non-zero exit.
 """
 
@@ -35,7 +36,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from codes import CodeError, parse as parse_frames   # noqa: E402
+from codes import CodeError, ideal_code, parse as parse_frames, worst_error   # noqa: E402
 from linearity import SweepError, read_sweep   # noqa: E402
 from memory_offset import hold_reads   # noqa: E402
 from waveform import WaveformError, read_table, value_at   # noqa: E402
@@ -415,6 +416,11 @@ def main(argv):
         frames = parse_frames(log.splitlines())
         if not frames:
             raise BenchError("the transistor run printed no frames")
+        if not args.inputs:
+            worst_error(frames, "eight")
+        code_error = max(abs(code - ideal_code(iin)) for _, iin, code in frames)
+        bias_on_mv = printed(log, "bias_on_mv")
+        frame_edges_missed = printed(log, "frame_edges_missed")
         currents = [iin for _, iin, _ in frames]
         transistors = [code for _, _, code in frames]
         model = run_model(root, folder, quiet, currents, "codes")
@@ -438,6 +444,9 @@ def main(argv):
     print(f"noise_full_na = {noise[1] * 1e9:.4f}")
     for index, (current, a, b) in enumerate(zip(currents, model, transistors)):
         print(f"point {index} iin_na={current} model={a} transistors={b}")
+    print(f"bias_on_mv = {bias_on_mv:.4g}")
+    print(f"frame_edges_missed = {frame_edges_missed:g}")
+    print(f"code_error_lsb = {code_error}")
     print(f"code_diff_lsb = {code_difference(model, transistors)}")
     print(f"sinad_db = {sinad_db:.3f}")
     print(f"enob_bits = {enob_bits:.3f}")
