@@ -9,8 +9,11 @@
 #
 # Floor plan, bottom to top, all in um on the 5 nm grid:
 #   VSS rail | stage 1 loads, 4 fingers | VBN | 4 fingers | VSS rail
-#   stage 2 and 3 loads, reset NMOS, dump sink
-#   PMOS row in one VDDA well, with its tap rail above
+#   stage 2 and 3 loads, reset NMOS, holder load MHN
+#   clamp MCL over the reset NMOS, in a spur of the well
+#   PMOS row, then the holder's ties and MHB, in one VDDA well
+#   VDDA tap rail
+#   holder row with the replica stack over MP1, then the sink MHC
 #   kit cells: the output and2 on the left, the reset inverter on the right
 # Metal1 meets the device terminals and Metal2 runs between the rows. RST
 # alone climbs on Metal3.
@@ -213,14 +216,28 @@ set row_b       2.64      ;# stage 1 loads, upper fingers
 set rail_1      3.645     ;# VSS rail under stage 2 and 3
 set row_c       4.65      ;# stage 2 and 3 loads
 set row_reset   4.85      ;# reset NMOS
-set row_dump    5.15      ;# dump sink
+set clamp_yc    5.88      ;# clamp MCL, under the N1 lane
+set clamp_pad_y 6.28      ;# MCL's gate contact, its via on the N1 lane
 set row_p       7.35      ;# PMOS row
 set en_y        6.78      ;# EN gate contacts and bar
 set top_gate_y  7.84      ;# upper PMOS gate contacts
 set rail_vdda   8.52      ;# VDDA tap rail
-set cell_y      9.60      ;# kit cell row origin, its VSS rail
+set ht_y        9.20      ;# HT gate contacts and bar
+set row_hold    10.00     ;# holder row
+set hold_pad_y  10.74     ;# MHG gate contact, MHTT's EN contact
+set sink_yc     10.52     ;# sink MHC, 3 um fingers
+set hg_bar_y    12.24     ;# HG bar over the sink's gates
+set cell_y      12.95     ;# kit cell row origin, its VSS rail
 set cell_h      3.78
-set trunk_x     17.60     ;# VSS trunk on Metal2
+set hold_x0     2.50      ;# holder row, clear of the N3 climb
+set ht_via_x    12.50     ;# HT up to Metal2, clear of RSTB
+set sink_x0     12.85     ;# sink MHC
+set tie_x0      12.72     ;# holder ties and MHB, after the PMOS row
+set vbn_hold_x  15.50     ;# VBN climb to MHN
+set en_hop_x    11.78     ;# EN back on Metal1, clear of N1
+set dump_bar_y  9.90      ;# sink sources on Metal2
+set sink_vss_y  11.30     ;# sink drains on Metal2
+set trunk_x     17.70     ;# VSS trunk on Metal2
 
 # ----------------------------------------------------------------------------
 # Stage 1 loads: eight fingers of 1 by 4 on VBN, drains on N1
@@ -302,8 +319,6 @@ hwire metal1 [expr {[lindex $en_pads 0] - 0.13}] [expr {[lindex $en_pads end] + 
 foreach i [lsearch -all $p_names VDDA] {
     contact_strap [lindex $p_contacts $i] [lindex $p_regions $i] [expr {$rail_vdda - 0.2}]
 }
-tap_rail n $x0 [expr {[lindex $p_contacts end] + 0.15}] $rail_vdda
-rect nwell [expr {$x0 - 0.35}] [expr {$en_y - 0.33}] [expr {[lindex $p_contacts end] + 0.50}] [expr {$rail_vdda + 0.48}]
 
 # drains and inner nodes on Metal2
 set n3_p   [p_contact N3]
@@ -331,7 +346,7 @@ foreach {gate_x node_x} [list $mp3_x $n2_p $mp2_x $n1_p $mp1_x $comp_p] {
 via1 $mrp_x $top_gate_y
 
 # ----------------------------------------------------------------------------
-# Stage 2 and 3 loads, reset NMOS, dump sink
+# Stage 2 and 3 loads, reset NMOS
 # ----------------------------------------------------------------------------
 lassign [strip n $x0 $row_c {N3 {MN3 4 1} S {MN2 4 1} N2}] c_contacts c_gates c_regions
 foreach gate $c_gates {
@@ -357,17 +372,159 @@ contact_metal $comp_r [lindex $r_regions 0] [lindex [p_region COMP] 0]
 contact_metal $n1_r   [lindex $r_regions 1]
 via1 $n1_r $row_reset
 
-# dump sink, diode connected
-set dump_x0 [expr {$n1_right + 0.41}]
-lassign [strip n $dump_x0 $row_dump {S {MD 1 2} DUMP}] d_contacts d_gates d_regions
-lassign $d_contacts source_d dump_d
-set dump_bar_y [expr {$row_dump + 1.0 + 0.22}]
-lassign [lindex $d_gates 0] g1 g2
-rect poly $g1 [expr {$row_dump + 1.0}] $g2 [expr {$dump_bar_y + 0.15}]
-gate_bar [lindex $d_gates 0] [expr {$dump_bar_y - 0.08}] [expr {$dump_bar_y + 0.08}]
-hwire metal1 [expr {$g1 + 0.02}] [expr {$dump_d + 0.13}] $dump_bar_y 0.16
-contact_metal $source_d [lindex $d_regions 0] $rail_1
-contact_metal $dump_d   [lindex $d_regions 1] $dump_bar_y
+# ----------------------------------------------------------------------------
+# Holder ties and MHB, after the PMOS row
+# ----------------------------------------------------------------------------
+# Drawn like the PMOS row, with EN below and the upper gate on Metal2.
+# MHB (0.5 by 1, gate on HT) adds about 130 nA to DUMP so that MHC never
+# starves. The ties are as weak as MT1 to MT3.
+set tie_row {
+    VDDA {MHB 1 0.5} DUMP {MHTD 1 0.15} VDDA {MHTG 1 0.15} HG
+}
+lassign [strip p $tie_x0 $row_p $tie_row] t_contacts t_gates t_regions
+lassign $t_contacts vdda_t1 dump_t vdda_t2 hg_t
+lassign $t_regions  vdda_r1 dump_r vdda_r2 hg_r
+lassign $t_gates    g_mhb g_mhtd g_mhtg
+set mhb_x  [gate_pad $g_mhb  [expr {$row_p + 0.25}]  $top_gate_y]
+gate_pad $g_mhtd [expr {$row_p - 0.075}] $en_y
+set mhtg_x [gate_pad $g_mhtg [expr {$row_p - 0.075}] $en_y]
+contact_strap $vdda_t1 $vdda_r1 [expr {$rail_vdda - 0.2}]
+contact_strap $vdda_t2 $vdda_r2 [expr {$rail_vdda - 0.2}]
+contact_metal $dump_t $dump_r
+contact_metal $hg_t   $hg_r
+via1 $dump_t $row_p
+via1 $hg_t   $row_p
+
+# EN on from the MTC pad, over the COMP strap on Metal2
+via1 [lindex $en_pads end] $en_y
+via1 $en_hop_x $en_y
+hwire metal2 [expr {[lindex $en_pads end] - 0.10}] [expr {$en_hop_x + 0.10}] $en_y 0.20
+hwire metal1 [expr {$en_hop_x - 0.13}] [expr {$mhtg_x + 0.13}] $en_y 0.30
+
+# ----------------------------------------------------------------------------
+# Holder load MHN, beside the reset NMOS
+# ----------------------------------------------------------------------------
+# A copy of one stage 1 load (32 nA), drawn in the same orientation
+set mhn_x0 [expr {$hg_t - 4.53}]
+lassign [strip n $mhn_x0 $row_c {S {MHN 4 1} HG}] m_contacts m_gates m_regions
+lassign $m_contacts source_m hg_m
+lassign [lindex $m_gates 0] g1 g2
+rect poly $g1 [expr {$row_c + 0.5}] $g2 [expr {$row_c + 0.87}]
+gate_bar [lindex $m_gates 0] [expr {$row_c + 0.64}] [expr {$row_c + 0.80}]
+hwire metal1 [expr {$g1 + 0.02}] [expr {$g2 - 0.02}] $vbn_c_y 0.16
+contact_metal $source_m [lindex $m_regions 0] $rail_1
+contact_metal $hg_m     [lindex $m_regions 1]
+via1 $hg_m $row_c
+
+# VBN up from the stage 1 bar
+via1 $vbn_hold_x $vbn_y
+via1 $vbn_hold_x $vbn_c_y
+vwire metal2 $vbn_hold_x $vbn_y $vbn_c_y 0.20
+
+# ----------------------------------------------------------------------------
+# Holder row: replica stack, MHG and the HT tie
+# ----------------------------------------------------------------------------
+# Eight 0.5 by 0.5 in series give 1/8 of MP1's W/L at 1/8 of its reset
+# current (MHN's 32 nA), so HT sits near the first stage's trip level. The
+# stack lies over MP1 with the same orientation. MHG (1 by 0.5) puts HG one
+# PMOS drop below HT.
+set hold_row {
+    HT {MHTT 1 0.15} VDDA
+    {MHR1 0.5 0.5} HR1 {MHR2 0.5 0.5} HR2 {MHR3 0.5 0.5} HR3 {MHR4 0.5 0.5} HR4
+    {MHR5 0.5 0.5} HR5 {MHR6 0.5 0.5} HR6 {MHR7 0.5 0.5} HR7 {MHR8 0.5 0.5} HT
+    {MHG 0.5 1} HG
+}
+lassign [strip p $hold_x0 $row_hold $hold_row] h_contacts h_gates h_regions
+set ht_end  [lindex $h_contacts 0]
+set vdda_h  [lindex $h_contacts 1]
+set ht_h    [lindex $h_contacts end-1]
+set hg_h    [lindex $h_contacts end]
+
+# stack gates on the HT bar below, MHTT and MHG above
+set ht_pads {}
+foreach gate [lrange $h_gates 1 8] {
+    lappend ht_pads [gate_pad $gate [expr {$row_hold - 0.25}] $ht_y]
+}
+set mhtt_x [gate_pad [lindex $h_gates 0] [expr {$row_hold + 0.075}] $hold_pad_y]
+set mhg_x  [gate_pad [lindex $h_gates 9] [expr {$row_hold + 0.5}]   $hold_pad_y]
+hwire metal1 [expr {[lindex $ht_pads 0] - 0.13}] [expr {$ht_via_x + 0.13}] $ht_y 0.30
+
+# source to the rail, inner nodes covered
+contact_strap $vdda_h [lindex $h_regions 1] [expr {$rail_vdda + 0.2}]
+foreach i {2 3 4 5 6 7 8} {
+    contact_metal [lindex $h_contacts $i] [lindex $h_regions $i]
+}
+
+# HT: the stack's drain down to the bar, the tie's drain over on Metal2
+contact_metal $ht_h   [lindex $h_regions end-1] $ht_y
+contact_metal $ht_end [lindex $h_regions 0]     $ht_y
+via1 $ht_end $ht_y
+via1 [lindex $ht_pads 0] $ht_y
+hwire metal2 [expr {$ht_end - 0.10}] [expr {[lindex $ht_pads 0] + 0.10}] $ht_y 0.20
+
+# HG: MHG's drain up to its gate and on to the HG bar
+contact_metal $hg_h [lindex $h_regions end] $hg_bar_y
+hwire metal1 $mhg_x $hg_h $hold_pad_y 0.26
+
+# EN from its climb to the HT tie
+via1 [lindex $en_pads 0] $hold_pad_y
+hwire metal1 [expr {[lindex $en_pads 0] - 0.13}] [expr {$mhtt_x + 0.13}] $hold_pad_y 0.30
+
+# ----------------------------------------------------------------------------
+# Holder sink MHC
+# ----------------------------------------------------------------------------
+# Common gate on HG, source DUMP, drain VSS. The 12 um (4 fingers of 3 um)
+# keep its gate-source drop near MHG's over the whole dump current, 0 to
+# 1.02 uA, so that DUMP stays near HT.
+set sink_row {
+    VSS {MHC1 0.5 3} DUMP {MHC2 0.5 3} VSS {MHC3 0.5 3} DUMP {MHC4 0.5 3} VSS
+}
+lassign [strip p $sink_x0 $sink_yc $sink_row] s_contacts s_gates s_regions
+lassign $s_contacts vss_s1 dump_s1 vss_s2 dump_s2 vss_s3
+foreach gate $s_gates {
+    lassign $gate g1 g2
+    rect poly $g1 [expr {$sink_yc + 1.5}] $g2 [expr {$hg_bar_y + 0.15}]
+    gate_bar $gate [expr {$hg_bar_y - 0.08}] [expr {$hg_bar_y + 0.08}]
+}
+foreach x $s_contacts region $s_regions {
+    contact_metal $x $region
+}
+
+# HG bar from MHG's drain over the sink gates to the HG climb
+hwire metal1 [expr {$hg_h - 0.13}] [expr {$hg_t + 0.13}] $hg_bar_y 0.16
+via1 $hg_t $hg_bar_y
+vwire metal2 $hg_t $row_c $hg_bar_y 0.20
+
+# sources and drains joined on Metal2
+foreach x [list $dump_s1 $dump_s2] {
+    via1 $x $dump_bar_y
+}
+hwire metal2 [expr {$dump_s1 - 0.10}] [expr {$dump_s2 + 0.10}] $dump_bar_y 0.30
+foreach x [list $vss_s1 $vss_s2 $vss_s3] {
+    via1 $x $sink_vss_y
+}
+hwire metal2 [expr {$vss_s1 - 0.10}] [expr {$vss_s3 + 0.10}] $sink_vss_y 0.30
+
+# drain strap to the VSS trunk, on Metal1 under the HG climb
+hwire metal1 $vss_s3 [expr {$trunk_x + 0.13}] $sink_yc 0.26
+via1 $trunk_x $sink_yc
+
+# DUMP down to MHB and MHTD
+vwire metal2 $dump_t $row_p [expr {$dump_bar_y + 0.10}] 0.20
+
+# HT over to MHB's gate
+via1 $ht_via_x $ht_y
+via1 $mhb_x $top_gate_y
+hwire metal2 [expr {$ht_via_x - 0.10}] [expr {$mhb_x + 0.10}] $ht_y 0.20
+vwire metal2 $mhb_x $top_gate_y $ht_y 0.20
+
+# ----------------------------------------------------------------------------
+# VDDA tap rail and well
+# ----------------------------------------------------------------------------
+# One well for every PMOS, tapped by the rail between the PMOS row and the
+# holder row.
+tap_rail n $x0 [expr {$vdda_t2 + 0.33}] $rail_vdda
+rect nwell [expr {$x0 - 0.35}] [expr {$en_y - 0.33}] [expr {$hg_t + 0.50}] [expr {$sink_yc + 1.85}]
 
 # ----------------------------------------------------------------------------
 # Routes between the rows
@@ -394,6 +551,25 @@ hwire metal2 [expr {$n1_r - 0.10}] [expr {$n1_right + 0.10}] $row_reset 0.20
 vwire metal2 $n1_end $row_reset $row_p 0.20
 vwire metal2 $n1_p [expr {$high_lane - 0.10}] $row_p 0.20
 hwire metal2 [expr {$n1_p - 0.10}] [expr {$n1_end + 0.10}] $high_lane 0.20
+
+# ----------------------------------------------------------------------------
+# Clamp MCL, on the COMP strap
+# ----------------------------------------------------------------------------
+# Source COMP, drain VSS, gate N1. The COMP contact lies under the COMP
+# strap and the gate's via lands on the N1 lane, so COMP gains no wire. Its
+# height keeps the well spur at least 0.31 from the stage 2 loads and the
+# gate pad 0.20 from MTC's poly above.
+set clamp_x0 [expr {$comp_p - 1.09}]    ;# COMP contact on comp_p
+lassign [strip p $clamp_x0 $clamp_yc {VSS {MCL 0.5 0.15} COMP}] l_contacts l_gates l_regions
+lassign $l_contacts vss_l comp_l
+
+# gate up to the N1 lane, drain down to the VSS rail
+set mcl_x [gate_pad [lindex $l_gates 0] [expr {$clamp_yc + 0.075}] $clamp_pad_y]
+via1 $mcl_x $clamp_pad_y
+contact_metal $vss_l [lindex $l_regions 0] $rail_1
+
+# well spur down from the PMOS row's well
+rect nwell [expr {$clamp_x0 - 0.31}] [expr {$clamp_yc - 0.46}] [expr {$comp_l + 0.52}] [expr {$en_y - 0.33}]
 
 # ----------------------------------------------------------------------------
 # Kit cells: output gate and reset inverter
@@ -464,7 +640,7 @@ foreach y [list $rail_0 $rail_1 $cell_y] {
 # ----------------------------------------------------------------------------
 set comp_label_y [expr {($high_lane + $en_y) / 2.0}]
 port_label COMP 1 metal1 [expr {$comp_p - 0.13}] [expr {$comp_label_y - 0.10}] [expr {$comp_p + 0.13}] [expr {$comp_label_y + 0.10}]
-port_label DUMP 2 metal1 [expr {$dump_d - 0.13}] [expr {$row_dump - 0.20}] [expr {$dump_d + 0.13}] [expr {$row_dump + 0.20}]
+port_label DUMP 2 metal1 [expr {$dump_s1 - 0.13}] [expr {$sink_yc - 0.20}] [expr {$dump_s1 + 0.13}] [expr {$sink_yc + 0.20}]
 port_label RST  3 metal3 [expr {$mrn_x - 0.10}] 8.00 [expr {$mrn_x + 0.10}] 8.40
 port_label EN   4 metal1 [expr {$en_x + 0.40}] [expr {$en_y - 0.15}] [expr {$en_x + 0.80}] [expr {$en_y + 0.15}]
 port_label DEC  5 metal2 [expr {$and_x_x - 0.10}] [expr {$and_x_y + 0.20}] [expr {$and_x_x + 0.10}] [expr {$and_x_y + 0.45}]

@@ -306,7 +306,7 @@ set Y_GATE   -17.27    ;# switch gate contacts
 set Y_DRIVEP -18.0
 set Y_VDDA   -18.7
 set Y_WELL   -18.6     ;# NWell bottom edge
-set Y_VBPC   -19.3
+set Y_VBPCD  -19.3
 set Y_DRIVEN -20.05
 set Y_INPUT  -20.42
 set Y_SUB    -21.8     ;# VSS substrate tie, bottom edge
@@ -320,10 +320,10 @@ set SWITCHES {7 {4 0.5} 6 {2 0.5} 5 {1.2 0.5} 4 {0.6 0.5} 3 {0.3 0.5}
 
 proc switch_size {b} { global SWITCHES; return [dict get $SWITCHES $b] }
 
-# Driver pair: PMOS [out BN VDDA B out] over NMOS [out BN VBPC B out], the
+# Driver pair: PMOS [out BN VDDA B out] over NMOS [out BN VBPCD B out], the
 # gates of both on one poly line each. Returns the two inputs' x.
 proc drivers {a} {
-    global Y_DRIVEP Y_DRIVEN Y_VDDA Y_VBPC Y_INPUT DRIVER_L DRIVER_NL
+    global Y_DRIVEP Y_DRIVEN Y_VDDA Y_VBPCD Y_INPUT DRIVER_L DRIVER_NL
     strip pdiff pdc $a $Y_DRIVEP 0.15 [list c 0.37 g $DRIVER_L c 0.44 g $DRIVER_L c 0.37]
     strip ndiff ndc $a $Y_DRIVEN 0.3 [list c 0.555 g $DRIVER_NL c 0.81 g $DRIVER_NL c 0.555]
     set inputs {}
@@ -334,8 +334,8 @@ proc drivers {a} {
     set xm [expr {$a + 1.09}]
     rect m1 [expr {$xm - 0.13}] [expr {$Y_VDDA - 0.145}] [expr {$xm + 0.13}] $Y_DRIVEP
     via via1 $xm $Y_VDDA
-    rect m1 [expr {$xm - 0.13}] $Y_DRIVEN [expr {$xm + 0.13}] [expr {$Y_VBPC + 0.145}]
-    via via1 $xm $Y_VBPC
+    rect m1 [expr {$xm - 0.13}] $Y_DRIVEN [expr {$xm + 0.13}] [expr {$Y_VBPCD + 0.145}]
+    via via1 $xm $Y_VBPCD
     foreach xo [list [expr {$a + 0.15}] [expr {$a + 2.03}]] {
         rect m1 [expr {$xo - 0.13}] [expr {$Y_DRIVEN - 0.13}] [expr {$xo + 0.13}] $Y_DRIVEP
     }
@@ -497,10 +497,10 @@ foreach xl [list [expr {$X_HALF + 6.0}] [expr {$X_HALF + 20.0}]] {
     rect m1 [expr {$xl - 0.3}] $Y_RAIL [expr {$xl + 0.3}] -0.45
 }
 
-# VBPC line, out to the capacitor's stack
+# VBPCD line, out to the capacitor's stack
 set x_stack [expr {$x_vdda + 1.8}]
-rect m2 [expr {$x_first - 0.5}] [expr {$Y_VBPC - 0.15}] [expr {$x_stack + 0.31}] [expr {$Y_VBPC + 0.15}]
-label_on VBPC m2 [expr {$x_first - 0.3}] $Y_VBPC
+rect m2 [expr {$x_first - 0.5}] [expr {$Y_VBPCD - 0.15}] [expr {$x_stack + 0.31}] [expr {$Y_VBPCD + 0.15}]
+label_on VBPCD m2 [expr {$x_first - 0.3}] $Y_VBPCD
 
 # VSS substrate tie
 rect psd [expr {$x_first - 0.5}] $Y_SUB [expr {$x_right + 0.3}] [expr {$Y_SUB + 0.3}]
@@ -552,9 +552,9 @@ foreach b [array names bus_reach] {
 }
 
 # ----------------------------------------------------------------------------
-# VBPC decoupling
+# VBPCD decoupling
 # ----------------------------------------------------------------------------
-# MIM over the array's right end: Metal5 plate on VDDA, TopMetal1 on VBPC.
+# MIM over the array's right end: Metal5 plate on VDDA, TopMetal1 on VBPCD.
 
 set x_cap [expr {$ARRAY_X - 16.0}]
 set y_cap [expr {$ARRAY_Y / 2.0}]
@@ -574,16 +574,16 @@ foreach {cut lower} {via4 m4 via3 m3 via2 m2 via1 m1} {
     via $cut $x_plate $y_plate
 }
 
-# top plate out to the stack on the VBPC line
+# top plate out to the stack on the VBPCD line
 set x_top [expr {$x_cap + 6.0}]
-rect m6 [expr {$x_top - 0.82}] [expr {$y_cap - 8.0}] [expr {$x_top + 0.82}] [expr {$Y_VBPC - 0.82}]
-rect m6 [expr {$x_top - 0.82}] [expr {$Y_VBPC - 0.82}] [expr {$x_stack + 0.82}] [expr {$Y_VBPC + 0.82}]
-square via5 $x_stack $Y_VBPC 0.62
+rect m6 [expr {$x_top - 0.82}] [expr {$y_cap - 8.0}] [expr {$x_top + 0.82}] [expr {$Y_VBPCD - 0.82}]
+rect m6 [expr {$x_top - 0.82}] [expr {$Y_VBPCD - 0.82}] [expr {$x_stack + 0.82}] [expr {$Y_VBPCD + 0.82}]
+square via5 $x_stack $Y_VBPCD 0.62
 foreach {cut lower} {via4 m4 via3 m3 via2 m2} {
-    square $lower $x_stack $Y_VBPC 0.62
-    via $cut $x_stack $Y_VBPC
+    square $lower $x_stack $Y_VBPCD 0.62
+    via $cut $x_stack $Y_VBPCD
 }
-square m5 $x_stack $Y_VBPC 0.62
+square m5 $x_stack $Y_VBPCD 0.62
 
 # ----------------------------------------------------------------------------
 # Output

@@ -17,11 +17,11 @@ Xbuffer_en   ENI   EN   VDDD VSS sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Analog blocks
 * ----------------------------------------------------------------------------
-Xbias        IUNIT ENI VBP VBPC VBN VBNC VDDA VSS csar_bias
+Xbias        IUNIT ENI VBP VBPC VBPCD VBN VBNC VDDA VSS csar_bias
 
 Xmemory      IIN SNODE COMP ENI SAMPLE CONV VBP VBPC VBNC VDDA VSS csar_memory
 
-Xdac         VBP VBPC B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
+Xdac         VBP VBPCD B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 +            CONV ENI COMP DUMP SNODE VDDA VSS csar_dac
 
 Xcomparator  COMP DUMP RST ENI DEC VBN VDDA VDDD VSS csar_comparator
@@ -49,5 +49,6 @@ Xpower       VDDD VSS ENI CLKI VDDL RSTN SAMPLE_L CONV_L RST_L
 Cwire_comp   COMP  VSS 4f
 Cwire_vbn    VBN   VSS 20f
 Cwire_vbnc   VBNC  VSS 20f
+Cwire_vbpcd  VBPCD VSS 20f
 Cwire_dec    DEC   VSS 6f
 .ends

@@ -15,7 +15,7 @@ import pathlib
 import sys
 
 BITS  = 8
-PORTS = (["VBP", "VBPC"] + [f"B{k}" for k in reversed(range(BITS))]
+PORTS = (["VBP", "VBPCD"] + [f"B{k}" for k in reversed(range(BITS))]
          + [f"BN{k}" for k in reversed(range(BITS))]
          + ["CONV", "EN", "COMP", "DUMP", "SNODE", "VDDA", "VSS"])
 MAP   = pathlib.Path(__file__).resolve().parents[1] / "layout" / "csar_dac_map.txt"
@@ -39,9 +39,9 @@ SWITCH = {                 # bit: (w, l)
 }
 HALF_SWITCH = ("0.15u", "2u")
 HALF_UNIT   = ("1.5u", "32u")       # one device of double length
-DRIVER_P    = ("0.15u", "0.5u")     # long, to keep its leakage off VBPC
+DRIVER_P    = ("0.15u", "0.5u")     # long, to keep its leakage off VBPCD
 DRIVER_N    = ("0.3u",  "0.13u")
-DECAP       = ("30u",   "30u")      # VBPC to VDDA, about 1.4 pF
+DECAP       = ("30u",   "30u")      # VBPCD to VDDA, about 1.4 pF
 TIE         = ("0.15u", "2u")       # bit line to VDDA in standby, long for low leakage
 
 # ----------------------------------------------------------------------------
@@ -86,9 +86,9 @@ def mos(name, drain, gate, source, body, kind, size):
 
 
 def driver(name, gate, logic):
-    """Inverter that takes a switch gate to VBPC (on) or VDDA (off)."""
+    """Inverter that takes a switch gate to VBPCD (on) or VDDA (off)."""
     return [mos(f"DP{name}", gate, logic, "VDDA", "VDDA", "pmos", DRIVER_P),
-            mos(f"DN{name}", gate, logic, "VBPC", "VSS", "nmos", DRIVER_N)]
+            mos(f"DN{name}", gate, logic, "VBPCD", "VSS", "nmos", DRIVER_N)]
 
 
 def switch_pair(name, line, on_comp, on_dump, comp, size):
@@ -138,8 +138,8 @@ def netlist(units, dummies):
     for line in [f"BL{k}" for k in reversed(range(BITS))] + ["BLH"]:
         out += [mos(f"T{line[2:]}", line, "EN", "VDDA", "VDDA", "pmos", TIE)]
 
-    out += ["", "* VBPC decoupling",
-            f"XCDEC       VBPC   VDDA   cap_cmim w={DECAP[0]} l={DECAP[1]}"]
+    out += ["", "* on-level decoupling",
+            f"XCDEC       VBPCD  VDDA   cap_cmim w={DECAP[0]} l={DECAP[1]}"]
 
     out += [".ends csar_dac", ""]
     return "\n".join(out)

@@ -51,8 +51,8 @@ XLOW   low    low_a  vddd   0   sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Bias and DAC
 * ----------------------------------------------------------------------------
-XBIAS  iunit high vbp vbpc vbn vbnc vdda 0 csar_bias
-XDAC   vbp vbpc high high high high high high high high low low low low low low low low
+XBIAS  iunit high vbp vbpc vbpcd vbn vbnc vdda 0 csar_bias
+XDAC   vbp vbpcd high high high high high high high high low low low low low low low low
 +      high high comp dump snode vdda 0 csar_dac
 
 * ----------------------------------------------------------------------------

@@ -90,11 +90,11 @@ Xbn0     bn0        b0       vddd 0 sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Blocks, wire loads and the controller's input as DEC's load
 * ----------------------------------------------------------------------------
-Xbias        iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
+Xbias        iunit en vbp vbpc vbpcd vbn vbnc vdda 0 csar_bias
 Xmemory      iin snode comp_memory en sample conv vbp vbpc vbnc vdda 0 csar_memory
 * held current read at the memory's output, whatever the cell's topology
 Vmemory_out  comp  comp_memory 0
-Xdac         vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
+Xdac         vbp vbpcd b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 +            conv en comp_dac dump snode vdda 0 csar_dac
 * DAC current read at its port, since the extracted DAC renumbers devices
 Vdac_comp    comp  comp_dac 0

@@ -5,7 +5,7 @@ csar dac_sweep  DC code sweep of csar_dac with csar_bias
 * A DC sweep of the code, each point starting from the last, writes
 * dac_sweep.txt (sweep step, code, COMP current in nA) for tools/linearity.py,
 * which prints dnl_lsb and inl_lsb. COMP is held at the comparator's trip
-* voltage and DUMP sits on its sink, as in the converter.
+* voltage and DUMP beside it, as in the converter.
 
 .include spice/csar_dac.spice
 
@@ -45,11 +45,12 @@ ECOMP  comp_e 0      trip   0      1
 VCOMP  comp   comp_e 0
 
 * ----------------------------------------------------------------------------
-* DUMP on its own sink
+* DUMP at the trip voltage
 * ----------------------------------------------------------------------------
-* The diode-connected NMOS of the comparator's dump sink, so DUMP moves with
-* the dump current as in the converter.
-XDS    dump   dump   0      0      sg13_lv_nmos w=2u l=1u
+* The comparator's holder keeps DUMP within a few tens of mV of the trip
+* voltage in the converter (the dump_hold bench), so the sweep holds it
+* there through a second ideal buffer.
+EDUMP  dump   0      trip   0      1
 
 * ----------------------------------------------------------------------------
 * Unit current of 4 nA with 1 pF and 1 TOhm
@@ -73,9 +74,9 @@ XCONV  conv   conv_a vddd   0   sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * The sweep steps through the codes in Gray order, so that each step moves
 * one switch pair, and takes a half step between codes in which the moving
-* pair has both sides on. With DUMP on its sink rather than a source, a pair
-* that swaps sides in one DC step sends Newton to NaN and back to gmin
-* stepping at most steps; made before broken, no step needs it. Only the
+* pair has both sides on. A pair that swapped sides in one DC step sent
+* Newton to NaN and back to gmin stepping at most steps while DUMP sat on a
+* sink; made before broken, no step needs it. Only the
 * whole steps are kept. B and BN come through 1 kOhm without kit buffers. A
 * buffer that flips in one DC step stops Newton at nearly every step once
 * mismatch is on, and at DC a buffer is only a 0 or VDDD level behind about
@@ -122,19 +123,19 @@ BCODE  code   0      V = (128 * V(b7_s) + 64 * V(b6_s) + 32 * V(b5_s) + 16 * V(b
 * ----------------------------------------------------------------------------
 * Bias and DAC
 * ----------------------------------------------------------------------------
-* The DAC's gate lines and the trip replica's VBN come from ideal sources set
-* to the bias's own operating point, and the bias is then switched off for
-* the sweep. The DAC draws no gate current at DC, so the lines are the same,
-* but with the helper loop in the matrix Newton failed at some code steps
-* and each such step ran a whole gmin-stepping start, five sixths of the
-* sweep's time. doc/design_notes.rst 4.7 compares the two.
+* The DAC's gate line, its drivers' on level and the trip replica's VBN come
+* from ideal sources set to the bias's own operating point, and the bias is
+* then switched off for the sweep. The DAC draws no gate current at DC, so
+* the lines are the same, but with the helper loop in the matrix Newton
+* failed at some code steps and each such step ran a whole gmin-stepping
+* start, five sixths of the sweep's time. doc/design_notes.rst 4.7 compares the two.
 VBIASEN bias_en 0      {vddd}
-XBIAS   iunit bias_en vbp_bias vbpc_bias vbn_bias vbnc vdda 0 csar_bias
+XBIAS   iunit bias_en vbp_bias vbpc_bias vbpcd_bias vbn_bias vbnc vdda 0 csar_bias
 VLINEP  vbp    0      0
-VLINEPC vbpc   0      0
+VLINEPD vbpcd  0      0
 VLINEN  vbn    0      0
 
-XDAC   vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
+XDAC   vbp vbpcd b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 +      conv en comp dump snode vdda 0 csar_dac
 
 * ----------------------------------------------------------------------------
@@ -146,10 +147,10 @@ set num_threads=1
 * bias lines from the bias's operating point, then the bias off
 op
 let line_p  = v(vbp_bias)
-let line_pc = v(vbpc_bias)
+let line_pd = v(vbpcd_bias)
 let line_n  = v(vbn_bias)
 alter vlinep  dc = line_p
-alter vlinepc dc = line_pc
+alter vlinepd dc = line_pd
 alter vlinen  dc = line_n
 alter vbiasen dc = 0
 
@@ -180,7 +181,7 @@ end
 let full_scale_na = icomp_all[last]
 let gain_error_pct = 100 * (full_scale_na / (255 * 4) - 1)
 let vbp_v = v(vbp)[last]
-let vbpc_v = v(vbpc)[last]
+let vbpcd_v = v(vbpcd)[last]
 let vbn_v = v(vbn)[last]
 let drop7_v = v(vdda)[last] - v(xdac.bl7)[last]
 let drop0_v = v(vdda)[last] - v(xdac.bl0)[last]
@@ -188,7 +189,7 @@ let supply_na = -i(vdda)[last] * 1e9
 let comp_v = v(comp)[last]
 let dump_full_v = v(dump)[last]
 let dump_zero_v = v(dump)[0]
-print full_scale_na gain_error_pct vbp_v vbpc_v vbn_v drop7_v drop0_v supply_na
+print full_scale_na gain_error_pct vbp_v vbpcd_v vbn_v drop7_v drop0_v supply_na
 print comp_v dump_full_v dump_zero_v
 
 * half unit into SNODE, CONV low against high at code 0

@@ -103,9 +103,9 @@ Xbitsn   bitsn      bitsn_a  vddd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Bias, memory, DAC and wire loads
 * ----------------------------------------------------------------------------
-Xbias    iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
+Xbias    iunit en vbp vbpc vbpcd vbn vbnc vdda 0 csar_bias
 Xmemory  iin snode comp_memory en sample conv vbp vbpc vbnc vdda 0 csar_memory
-Xdac     vbp vbpc bits bits bits bits bits bits bits bits
+Xdac     vbp vbpcd bits bits bits bits bits bits bits bits
 +        bitsn bitsn bitsn bitsn bitsn bitsn bitsn bitsn
 +        conv en comp_dac dump snode vdda 0 csar_dac
 Cwire_vbn    vbn   0 20f

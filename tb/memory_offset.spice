@@ -52,7 +52,7 @@ Xconv    conv       conv_a   vddd 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 * Bias, memory and wire loads
 * ----------------------------------------------------------------------------
-Xbias    iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
+Xbias    iunit en vbp vbpc vbpcd vbn vbnc vdda 0 csar_bias
 Xmemory  iin snode comp en sample conv vbp vbpc vbnc vdda 0 csar_memory
 Csnode   snode 0 30f
 Cwire    vbnc  0 20f

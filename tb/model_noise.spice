@@ -34,7 +34,7 @@ Ven      en         0 {vddd}
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-Xbias    iunit en vbp vbpc vbn vbnc vdda 0 csar_bias
+Xbias    iunit en vbp vbpc vbpcd vbn vbnc vdda 0 csar_bias
 Cwire    vbnc  0 20f
 
 * ----------------------------------------------------------------------------

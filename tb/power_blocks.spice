@@ -73,9 +73,9 @@ Bbn0     bn0        0 V = {vddd} - V(b0)
 * ----------------------------------------------------------------------------
 * Blocks and wire loads
 * ----------------------------------------------------------------------------
-Xbias       iunit en vbp vbpc vbn vbnc vdda_b 0 csar_bias
+Xbias       iunit en vbp vbpc vbpcd vbn vbnc vdda_b 0 csar_bias
 Xmemory     iin snode comp en sample conv vbp vbpc vbnc vdda_m 0 csar_memory
-Xdac        vbp vbpc b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
+Xdac        vbp vbpcd b7 b6 b5 b4 b3 b2 b1 b0 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
 +           conv en comp dump snode vdda_d 0 csar_dac
 Xcomparator comp dump rst en dec vbn vdda_c vddd_c 0 csar_comparator
 Cwire_comp  comp 0 4f

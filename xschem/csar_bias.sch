@@ -14,9 +14,16 @@ N 1020 -560 1280 -560 {}
 N 1280 -560 1520 -560 {}
 N 1520 -560 1730 -560 {}
 N 1730 -560 2070 -560 {}
-N 2070 -560 2320 -560 {}
-N 2320 -560 2670 -560 {}
-N 2670 -560 3350 -560 {}
+N 2070 -560 2420 -560 {}
+N 2420 -560 2520 -560 {}
+N 2520 -560 2840 -560 {}
+N 2840 -560 2960 -560 {}
+N 2960 -560 3110 -560 {}
+N 3110 -560 3320 -560 {}
+N 3320 -560 3620 -560 {}
+N 3620 -560 3820 -560 {}
+N 3820 -560 4170 -560 {}
+N 4170 -560 4850 -560 {}
 N -1250 580 -980 580 {}
 N -980 580 -780 580 {}
 N -780 580 -230 580 {}
@@ -24,10 +31,12 @@ N -230 580 20 580 {}
 N 20 580 420 580 {}
 N 420 580 1150 580 {}
 N 1150 580 2070 580 {}
-N 2070 580 2670 580 {}
-N 2670 580 2870 580 {}
-N 2870 580 3170 580 {}
-N 3170 580 3350 580 {}
+N 2070 580 3320 580 {}
+N 3320 580 3620 580 {}
+N 3620 580 4170 580 {}
+N 4170 580 4370 580 {}
+N 4370 580 4670 580 {}
+N 4670 580 4850 580 {}
 N -980 -560 -980 210 {}
 N -980 210 -980 230 {}
 N -980 260 -960 260 {}
@@ -275,74 +284,166 @@ N 2070 210 2070 265 {}
 N 2070 265 2070 270 {}
 N 2070 180 2090 180 {}
 N 2090 180 2090 300 {}
-N 2070 0 2320 0 {}
-N 2320 0 2420 0 {}
-N 2320 -560 2320 -350 {}
-N 2320 -350 2320 -330 {}
-N 2300 -300 2320 -300 {}
-N 2300 -350 2300 -300 {}
-N 2300 -350 2320 -350 {}
-N 2320 -270 2320 0 {}
-N 2360 -300 2380 -300 {}
-N 2670 -560 2670 -350 {}
-N 2670 -350 2670 -330 {}
-N 2670 -300 2690 -300 {}
-N 2690 -350 2690 -300 {}
-N 2670 -350 2690 -350 {}
-N 2670 -160 2690 -160 {}
-N 2690 -300 2690 -160 {}
-N 2670 -270 2670 -210 {}
-N 2670 -210 2670 -190 {}
-N 2610 -300 2630 -300 {}
-N 2610 -160 2630 -160 {}
-N 2670 -130 2670 100 {}
-N 2670 100 2670 200 {}
-N 2670 200 2670 360 {}
-N 2670 360 2670 390 {}
-N 2610 420 2630 420 {}
-N 2610 360 2610 420 {}
-N 2610 360 2670 360 {}
-N 2670 450 2670 470 {}
-N 2670 470 2670 580 {}
-N 2670 420 2690 420 {}
-N 2690 420 2690 470 {}
-N 2670 470 2690 470 {}
-N 2870 200 2870 270 {}
-N 2670 200 2870 200 {}
-N 2870 330 2870 365 {}
-N 2870 365 2870 390 {}
-N 2870 450 2870 470 {}
-N 2870 470 2870 580 {}
-N 2870 420 2890 420 {}
-N 2890 420 2890 470 {}
-N 2870 470 2890 470 {}
-N 2870 300 2890 300 {}
-N 2890 300 2890 420 {}
-N 2810 300 2830 300 {}
-N 2810 420 2830 420 {}
-N 2670 100 3050 100 {}
-N 3170 200 3170 270 {}
-N 3170 200 3300 200 {}
-N 3170 330 3170 365 {}
-N 3170 365 3170 390 {}
-N 3170 450 3170 470 {}
-N 3170 470 3170 580 {}
-N 3170 420 3190 420 {}
-N 3190 420 3190 470 {}
-N 3170 470 3190 470 {}
-N 3170 300 3190 300 {}
-N 3190 300 3190 420 {}
-N 3110 300 3130 300 {}
-N 3110 420 3130 420 {}
+N 2070 0 2420 0 {}
+N 2420 0 2520 0 {}
+N 2520 0 2620 0 {}
+N 2520 -560 2520 -350 {}
+N 2520 -350 2520 -330 {}
+N 2500 -300 2520 -300 {}
+N 2500 -350 2500 -300 {}
+N 2500 -350 2520 -350 {}
+N 2520 -270 2520 0 {}
+N 2560 -300 2580 -300 {}
+N 4170 -560 4170 -350 {}
+N 4170 -350 4170 -330 {}
+N 4170 -300 4190 -300 {}
+N 4190 -350 4190 -300 {}
+N 4170 -350 4190 -350 {}
+N 4170 -160 4190 -160 {}
+N 4190 -300 4190 -160 {}
+N 4170 -270 4170 -210 {}
+N 4170 -210 4170 -190 {}
+N 4110 -300 4130 -300 {}
+N 4110 -160 4130 -160 {}
+N 4170 -130 4170 100 {}
+N 4170 100 4170 200 {}
+N 4170 200 4170 360 {}
+N 4170 360 4170 390 {}
+N 4110 420 4130 420 {}
+N 4110 360 4110 420 {}
+N 4110 360 4170 360 {}
+N 4170 450 4170 470 {}
+N 4170 470 4170 580 {}
+N 4170 420 4190 420 {}
+N 4190 420 4190 470 {}
+N 4170 470 4190 470 {}
+N 4370 200 4370 270 {}
+N 4170 200 4370 200 {}
+N 4370 330 4370 365 {}
+N 4370 365 4370 390 {}
+N 4370 450 4370 470 {}
+N 4370 470 4370 580 {}
+N 4370 420 4390 420 {}
+N 4390 420 4390 470 {}
+N 4370 470 4390 470 {}
+N 4370 300 4390 300 {}
+N 4390 300 4390 420 {}
+N 4310 300 4330 300 {}
+N 4310 420 4330 420 {}
+N 4170 100 4550 100 {}
+N 4670 200 4670 270 {}
+N 4670 200 4800 200 {}
+N 4670 330 4670 365 {}
+N 4670 365 4670 390 {}
+N 4670 450 4670 470 {}
+N 4670 470 4670 580 {}
+N 4670 420 4690 420 {}
+N 4690 420 4690 470 {}
+N 4670 470 4690 470 {}
+N 4670 300 4690 300 {}
+N 4690 300 4690 420 {}
+N 4610 300 4630 300 {}
+N 4610 420 4630 420 {}
+N 2420 -560 2420 -60 {}
+N 2840 -560 2840 20 {}
+N 2840 80 2960 80 {}
+N 2960 80 3320 80 {}
+N 2960 -560 2960 -350 {}
+N 2960 -350 2960 -330 {}
+N 2960 -300 2980 -300 {}
+N 2980 -350 2980 -300 {}
+N 2960 -350 2980 -350 {}
+N 2960 -270 2960 80 {}
+N 3110 -560 3110 -350 {}
+N 3110 -350 3110 -330 {}
+N 3110 -300 3130 -300 {}
+N 3130 -350 3130 -300 {}
+N 3110 -350 3130 -350 {}
+N 3110 -270 3110 -110 {}
+N 3110 -110 3320 -110 {}
+N 3320 -560 3320 -350 {}
+N 3320 -350 3320 -330 {}
+N 3300 -300 3320 -300 {}
+N 3300 -350 3300 -300 {}
+N 3300 -350 3320 -350 {}
+N 3300 -160 3320 -160 {}
+N 3300 -300 3300 -160 {}
+N 3320 -270 3320 -200 {}
+N 3320 -200 3320 -190 {}
+N 3320 -130 3320 -110 {}
+N 3320 -110 3320 -90 {}
+N 3320 -90 3320 -70 {}
+N 3320 -70 3320 -50 {}
+N 3300 -20 3320 -20 {}
+N 3300 -70 3300 -20 {}
+N 3300 -70 3320 -70 {}
+N 3360 -300 3380 -300 {}
+N 3380 -300 3580 -300 {}
+N 3360 -160 3380 -160 {}
+N 3380 -160 3580 -160 {}
+N 3380 -300 3380 -160 {}
+N 3380 -160 3380 -90 {}
+N 3320 -90 3380 -90 {}
+N 3360 -20 3380 -20 {}
+N 3380 -20 3580 -20 {}
+N 3380 -20 3380 40 {}
+N 3320 40 3380 40 {}
+N 3320 10 3320 40 {}
+N 3320 40 3320 80 {}
+N 3320 80 3320 150 {}
+N 3320 210 3320 265 {}
+N 3320 265 3320 270 {}
+N 3320 330 3320 370 {}
+N 3320 370 3320 390 {}
+N 3320 450 3320 470 {}
+N 3320 470 3320 580 {}
+N 3320 420 3340 420 {}
+N 3340 420 3340 470 {}
+N 3320 470 3340 470 {}
+N 3320 300 3340 300 {}
+N 3340 300 3340 420 {}
+N 3320 180 3340 180 {}
+N 3340 180 3340 300 {}
+N 3260 300 3280 300 {}
+N 3260 300 3260 420 {}
+N 3260 420 3260 520 {}
+N 3260 420 3280 420 {}
+N 2010 520 3260 520 {}
+N 3620 -560 3620 -350 {}
+N 3620 -350 3620 -330 {}
+N 3620 -300 3640 -300 {}
+N 3640 -350 3640 -300 {}
+N 3620 -350 3640 -350 {}
+N 3620 -160 3640 -160 {}
+N 3640 -300 3640 -160 {}
+N 3620 -270 3620 -200 {}
+N 3620 -200 3620 -190 {}
+N 3620 -130 3620 -90 {}
+N 3620 -90 3620 -70 {}
+N 3620 -70 3620 -50 {}
+N 3620 -20 3640 -20 {}
+N 3640 -70 3640 -20 {}
+N 3620 -70 3640 -70 {}
+N 3620 10 3620 580 {}
+N 3620 -90 3820 -90 {}
+N 3820 -90 3960 -90 {}
+N 3820 -560 3820 -350 {}
+N 3820 -350 3820 -330 {}
+N 3800 -300 3820 -300 {}
+N 3800 -350 3800 -300 {}
+N 3800 -350 3820 -350 {}
+N 3820 -270 3820 -90 {}
+N 3860 -300 3880 -300 {}
 T {============================================================
 csar_bias  gate lines from the unit current
 ============================================================} -1250 -900 0 0 0.35 0.35 {}
 C {iopin.sym} 120 140 0 0 {name=p1 lab=IUNIT}
 C {ipin.sym} -1250 340 0 0 {name=p2 lab=EN}
 C {opin.sym} 1850 -150 0 0 {name=p3 lab=VBP}
-C {opin.sym} 2420 0 0 0 {name=p4 lab=VBPC}
-C {opin.sym} 3050 100 0 0 {name=p5 lab=VBN}
-C {opin.sym} 3300 200 0 0 {name=p6 lab=VBNC}
+C {opin.sym} 2620 0 0 0 {name=p4 lab=VBPC}
+C {opin.sym} 3960 -90 0 0 {name=p9 lab=VBPCD}
+C {opin.sym} 4550 100 0 0 {name=p5 lab=VBN}
+C {opin.sym} 4800 200 0 0 {name=p6 lab=VBNC}
 C {iopin.sym} -1250 -560 0 1 {name=p7 lab=VDDA}
 C {iopin.sym} -1250 580 0 1 {name=p8 lab=VSS}
 T {enable} -1100 -420 0 0 0.4 0.4 {}
@@ -439,27 +540,73 @@ C {lab_wire.sym} 2070 265 0 0 {name=l30 sig_type=std_logic lab=NVC}
 T {diode stack,
 16 nA} 2110 -250 0 0 0.2 0.2 {}
 T {16 nA} 1970 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -300 0 1 {name=MPP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -300 0 1 {name=l31 sig_type=std_logic lab=ENI}
-T {NMOS lines} 2600 -500 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -300 0 0 {name=MPN l=16u w=1.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2650 -160 0 0 {name=MPNC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2610 -300 0 0 {name=l32 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2610 -160 0 0 {name=l33 sig_type=std_logic lab=VBPC}
-C {lab_wire.sym} 2670 -210 0 0 {name=l34 sig_type=std_logic lab=NBL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2650 420 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {eight units, 32 nA} 2760 -330 0 0 0.2 0.2 {}
-T {VBN diode} 2760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 300 0 0 {name=MNP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 420 0 0 {name=MNP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 2870 365 0 0 {name=l35 sig_type=std_logic lab=NP0}
-C {lab_pin.sym} 2810 300 0 0 {name=l36 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 2810 420 0 0 {name=l37 sig_type=std_logic lab=ENB}
-T {pull-down} 2900 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 300 0 0 {name=MNP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3150 420 0 0 {name=MNP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} 3170 365 0 0 {name=l38 sig_type=std_logic lab=NP2}
-C {lab_pin.sym} 3110 300 0 0 {name=l39 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 3110 420 0 0 {name=l40 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -300 0 1 {name=MPP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -300 0 1 {name=l31 sig_type=std_logic lab=ENI}
+C {sg13g2_pr/cap_cmim.sym} 2420 -30 2 1 {name=CPC model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+T {holds VBPC against the
+kicks that COMP puts on it
+through the memory's
+cascodes} 2200 -150 0 0 0.2 0.2 {}
+T {driver cascode line} 3120 -500 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 2840 50 2 1 {name=CG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {holds VGC against the
+gate-source capacitance
+of MRF} 2620 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -300 0 0 {name=MPP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 -300 0 0 {name=l41 sig_type=std_logic lab=ENI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3090 -300 0 0 {name=MPP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3070 -300 0 0 {name=l42 sig_type=std_logic lab=ENI}
+T {standby ties} 3000 -400 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3250 -110 0 0 {name=l43 sig_type=std_logic lab=VBPR}
+C {lab_wire.sym} 3200 80 0 0 {name=l44 sig_type=std_logic lab=VGC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -300 0 1 {name=MRS0 l=12.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -160 0 1 {name=MRS1 l=12.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 3320 -200 0 0 {name=l45 sig_type=std_logic lab=NCR}
+T {VBPC stack replica,
+two in parallel, 32 nA} 3400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -20 0 1 {name=MRG l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate drop, at the
+density of MRF} 3400 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 180 0 0 {name=MSRG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 180 0 0 {name=l46 sig_type=std_logic lab=ENI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=MTRG l=1u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 420 0 0 {name=MBRG l=16u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 3320 370 0 0 {name=l47 sig_type=std_logic lab=NRGM}
+C {lab_wire.sym} 3320 265 0 0 {name=l48 sig_type=std_logic lab=NRG}
+T {32 nA} 3220 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=MU0 l=12.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -160 0 0 {name=MU1 l=12.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_wire.sym} 3620 -200 0 0 {name=l49 sig_type=std_logic lab=NU}
+T {stack copy x8,
+256 nA} 3670 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -20 0 0 {name=MRF l=0.5u w=20u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {shunt follower, sinks the
+charge that the drivers
+push into VBPCD} 3660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -300 0 1 {name=MPP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 -300 0 1 {name=l50 sig_type=std_logic lab=ENI}
+
+T {standby tie} 3880 -360 0 0 0.2 0.2 {}
+T {NMOS lines} 4100 -500 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4150 -300 0 0 {name=MPN l=16u w=1.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4150 -160 0 0 {name=MPNC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4110 -300 0 0 {name=l32 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 4110 -160 0 0 {name=l33 sig_type=std_logic lab=VBPC}
+C {lab_wire.sym} 4170 -210 0 0 {name=l34 sig_type=std_logic lab=NBL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4150 420 0 0 {name=MNB l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight units, 32 nA} 4260 -330 0 0 0.2 0.2 {}
+T {VBN diode} 4260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4350 300 0 0 {name=MNP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4350 420 0 0 {name=MNP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 4370 365 0 0 {name=l35 sig_type=std_logic lab=NP0}
+C {lab_pin.sym} 4310 300 0 0 {name=l36 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 4310 420 0 0 {name=l37 sig_type=std_logic lab=ENB}
+T {pull-down} 4400 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4650 300 0 0 {name=MNP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4650 420 0 0 {name=MNP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 4670 365 0 0 {name=l38 sig_type=std_logic lab=NP2}
+C {lab_pin.sym} 4610 300 0 0 {name=l39 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 4610 420 0 0 {name=l40 sig_type=std_logic lab=VDDA}
 T {VBNC: held at VSS; the memory
-regulates its own cascode} 3200 215 0 0 0.25 0.25 {}
+regulates its own cascode} 4700 215 0 0 0.25 0.25 {}
+
