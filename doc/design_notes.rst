@@ -187,11 +187,25 @@ signal current. The first stage runs at 256 nA in both phases instead.
 3.2 Dump holder
 ---------------
 
-A flipped voltage follower cannot hold DUMP at the trip voltage (about
-0.77 V), since its sink's gate would have to sit above DUMP by a saturation
-voltage. The bit line voltage is set by each pair's cascode, not by DUMP, so
-DUMP needs only to keep the off switches saturated, and a diode-connected
-NMOS now sinks the dump current.
+A diode-connected NMOS first sank the dump current, since a flipped
+voltage follower with an NMOS sink could not hold DUMP at the trip voltage
+with its sink saturated. DUMP then sat at 0.01 to 0.27 V while COMP rested
+at the trip voltage (0.78 V at tt, 0.97 V at fast), so the drain of every
+switch pair swung by up to 0.9 V when its bit was steered, and the dump
+side's gate charge added to the pumping of Section 7.1.
+
+The holder is now a common-gate PMOS, MHC (12 um by 0.5 um), that carries
+the whole dump current from DUMP to VSS, with MHB adding about 130 nA so
+that MHC never carries less than that. Its gate HG sits one replica drop,
+MHG at 32 nA, below HT. HT is the drain of eight 0.5 um by 0.5 um PMOS in
+series on one gate, which at 32 nA copy the first stage's input device in
+reset at 256 nA. DUMP then sits at the trip voltage, moved only by the
+change of MHC's gate-source voltage over the dump current. There is no
+loop, so nothing needs a stability row, and a 512 nA step on DUMP settles
+through MHC within 0.2 us, inside the first half of the reset. The
+holder adds 160 nA from VDDA. Run by hand on the work tree with the
+schematic comparator, the dump_hold bench gave a largest |DUMP - COMP| of
+42.7, 47.4 and 41.7 mV at tt, slow and fast over 0 to 1.03 uA.
 
 3.3 Reset switch charge on COMP
 -------------------------------
@@ -215,6 +229,34 @@ on the work tree after run C, switches of 0.15 um by 0.5 um took 260 ns on
 the same trial, and with the minimum switches on the schematic the whole
 converter read every code of the eight-point set within 1 LSB (858.2 nA
 reads 214), where it had read 213.
+
+3.4 COMP above the bit lines
+----------------------------
+
+With the drivers moved off VBPC (Section 7.1), the comparator bench at
+slow read its recovery trial aimed at +2 nA at -2.57 nA and decided it
+negative. In the full-scale trial before it the DAC's 1020 nA against 512
+nA held drove COMP to 1.05 V, above the bit lines. The on switches then
+conduct backwards, the bit lines follow COMP, the DAC units fall into
+triode and their gate charge lifts VBP by 3 mV for 0.45 us. The helper's
+follower sinks that charge while it lasts, so VBP ended 0.13 mV low when
+COMP came back, the DAC at code 128 read 2.6 nA high and the held current
+2.0 nA low. The design before read the same trial at +2.72 nA with VBP back
+within 0.03 mV, because the climb of VBPC by 24 mV moved the reference's
+cascode and the bit lines the other way. These runs were made by hand at
+slow, on commit 9589d21 and on the work tree, with the schematic
+comparator.
+
+The clamp MCL, a PMOS of 0.15 um by 0.5 um from COMP to VSS with its gate
+on N1, now sinks the excess once the first stage has decided. COMP then
+stays close to the trip voltage while N1 sits far below the second stage's
+trip, and the bit lines stay where their switches hold them. In reset COMP
+and N1 are shorted and MCL has no gate voltage, and when COMP falls N1
+rises to VDDA. With MCL the recovery trials read +1.24 and -1.40 nA
+applied, every trial was decided right within 60 ns and VBP ended within
+0.014 mV of its value before. A clamp with its gate on VBPCD, switched on
+by N2, read +0.59 nA. N2 sits high in reset, so that switch would also have
+left the clamp on at the start of every window.
 
 4. Simulation
 =============
@@ -488,3 +530,78 @@ The check target first compared signoff's whole last line with the bare
 words SIGNOFF OPEN. The verdict line goes on with the design's name and its
 counts, so a run that ended SIGNOFF OPEN made the check fail. The target now
 takes signoff's exit status and matches only the first two words.
+
+7. DAC switch drivers
+=====================
+
+7.1 Drivers pumping VBPC
+------------------------
+
+At the fast corner an input held at 1018.4 nA, 0.4 LSB below a code centre
+near full scale (ideal code 255), read 254, 253 and 253 in the three frames
+after the first, where the eight-point set, whose full-scale input lies
+0.3 LSB above a centre, still read within 1 LSB. The convert_hold bench
+shows it, run by hand at fast on commit 9589d21 with the bench added:
+VBPC stood 12.3 mV higher at the third frame's sample than at the first's
+and moved by up to 5.3 mV within a frame, the held current at the memory's
+output fell 3.09 nA short of the sampled input and half unit, and the DAC's
+current lay 3.13 nA from its DC sweep.
+
+The DAC's switch drivers took their on level from VBPC, which a 16 nA stack
+of long diodes drives and which also biases the memory's J and input-bias
+cascodes and the reference's cascode. Every gate that falls from VDDA to
+the on level leaves its charge on that line and none ever returns, so VBPC
+climbed from frame to frame, and the 1.4 pF capacitor on it only slowed the
+climb. Every device biased from VBPC moved with it.
+
+The drivers now take their on level from VBPCD, a shunt-regulated copy of
+VBPC in csar_bias. A copy of the VBPC stack at 32 nA gives VBPR, a PMOS
+diode MRG drops it to VGC, and the follower MRF, eight copies of MRG at 256
+nA from a copy of the stack, holds VBPCD one drop above VGC, at VBPR. MRF
+sinks whatever charge the drivers push into VBPCD, so the line cannot
+climb. The DAC's 1.4 pF capacitor now sits on VBPCD. In a bench of the bias
+alone, run by hand on the work tree, a 28 fC step (every switch gate
+falling at once) lifted VBPCD by 17 mV and decayed to 2.5 mV or less within
+0.5 us at every corner. VBPC keeps a capacitor of 0.94 pF of its own
+against the kicks that COMP's swings put on it through the memory's
+cascodes, about 8 mV at the first trial at fast without it.
+
+7.2 Start-up with the new lines
+-------------------------------
+
+The first version took the follower's gate from the VBPC stack itself, with
+2 pF on VGC and 2 pF on VBPC, and drew the follower's current from VBP. At
+250 us, when the convert benches start the clock, VBP at slow still stood
+22 mV below its final value and the DAC gave 961 nA at code 128. The 16 nA
+stack had to discharge both capacitors from VDDA, and the follower's
+source added 384 um2 of gate to VBP. The follower now has
+its own stack at 32 nA and takes its current from that stack, so nothing
+new loads VBP or the VBPC stack, and VGC carries 0.6 pF. The DAC's
+capacitor had slowed VBPC too, so the bias now settles faster than before:
+bias_startup at slow read 161 us against 185 us in run G, by hand on the
+work tree.
+
+7.3 Tolerances of the converter benches
+---------------------------------------
+
+With the new lines and the holder in place, the whole-converter runs under
+reltol=1e-3 and vntol=1e-5 stopped with a time step too small at EN's rise
+at tt (2.006 us, as the VDDL header switches on) and at slow, and once at a
+clock edge at slow. At tt, itl4 of 50 or 100, pivrel=0.1, vntol=1e-6 and
+trtol=1 each still stopped there, while abstol=1e-13 with chgtol=1e-16, the
+values of the wakeup_gates bench, ran through. The convert benches now use
+them. At fast, where both settings ran, with the clamp of Section 3.4 in
+place, convert_hold read the same three codes, its held-current error moved
+from -1.23 to -1.04 nA and its DAC error from 0.47 to 0.50 nA, and its
+transistor run took 364 s against 206 s.
+
+The sample_hold deck, with the meters of the held current, stopped at fast
+at the first falling clock edge, 251.25 us, under reltol=1e-3. It stopped
+there with the top level's meters alone, with the pin's meter alone, and
+with either of vntol=1e-6 or gmin=1e-12 added, while the deck as it stood
+before the meters ran through. With xtrtol=7 it ran at fast and stopped at
+EN's rise at slow. Under reltol=1e-4, the sign-off's own setting, it ran at
+both corners, and the bench now runs so. Under reltol=1e-3 with the
+tighter abstol and chgtol it also ran, and its error read -1.08 nA at fast
+and +1.01 nA at slow against -0.85 and +1.01 nA under reltol=1e-4, both
+before the clamp was added. These runs were made by hand on the work tree.

@@ -360,3 +360,57 @@ table below, with what was done about each.
      - None at transistor level; the logic bench around the model will
        drop EN mid-frame.
      - Pending item logic_bench.
+
+5. Findings on the held full-scale input
+========================================
+
+The landed converter was run whole at the fast corner with an input held
+0.4 LSB below a code centre near full scale, and its DAC lines and dump
+node were read at the end of every comparator reset. The findings are
+listed in the table below, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X3
+     - The switch drivers take their on level from VBPC, so every falling
+       gate leaves its charge there. At fast 1018.4 nA read 254, 253 and
+       253 in the three frames after the first (ideal 255), VBPC climbed
+       by 12.3 mV over them, the held current fell 3.09 nA short of its
+       sample and the DAC lay 3.13 nA from its DC sweep.
+     - Serious
+     - The drivers take VBPCD, a shunt-regulated copy of VBPC whose
+       follower sinks their charge; VBPC carries 0.94 pF against the
+       memory's kicks (doc/design_notes.rst 7.1).
+     - convert_hold at every corner: codes_held_full_scale,
+       dac_in_conversion, and the printed vbpc_climb_mv and
+       vbpc_step_mv.
+   * - X4
+     - DUMP, on a diode-connected NMOS, sat at 0.01 to 0.27 V against a
+       trip voltage of 0.78 to 0.97 V, so each steered switch's drain
+       swung by up to 0.9 V, against the specification's dump node held
+       near the trip voltage.
+     - Serious
+     - A common-gate holder in csar_comparator, biased from a replica of
+       the first stage in reset, keeps DUMP within about 50 mV of the
+       trip voltage (doc/design_notes.rst 3.2).
+     - dump_hold at every corner; convert_hold prints DUMP at every reset
+       end.
+   * - X11
+     - sample_hold read the memory device's drain current, which does not
+       see the cascode and input-bias sources move. It gave 0.391 LSB at
+       fast in run G, while on the same design the held current at the
+       memory's output fell 3.09 nA (0.77 LSB) short of its sample in
+       convert_hold at fast (by hand on commit 9589d21).
+     - Serious for the row
+     - sample_hold reads the current that the memory's output sinks from
+       COMP through the metered top level, against the pin current and
+       the half unit at the sample, with the DAC switching as in a
+       conversion.
+     - sample_hold at fast and slow.

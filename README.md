@@ -14,15 +14,15 @@ The converter has four analog blocks, the SAR controller and the
 controller's power switch, connected as below.
 
 ```
- IUNIT, EN --> csar_bias -- VBP, VBPC, VBN, VBNC --> csar_dac, csar_memory, csar_comparator
+ IUNIT, EN --> csar_bias -- VBP, VBPC, VBPCD, VBN, VBNC --> csar_dac, csar_memory, csar_comparator
 
  IIN --> csar_memory -- OUT ---+
               ^ SNODE <--------+---- csar_dac, half-unit cell while CONV is low
                                v
                              COMP <-- csar_dac, bits B[7:0] --> DUMP
-                               |
-                               v
-                        csar_comparator, reset by RST
+                               |                                  ^
+                               v                                  |
+                        csar_comparator, reset by RST, holds DUMP-+
                                | DEC
                                v
  CLK, EN --------------> csar_sar, on VDDL from csar_power --> DOUT[7:0], DRDY
@@ -149,9 +149,14 @@ The documents in doc/ also name earlier runs, listed below.
 ### 2.4 Differences from the plan
 
 The design differs from the plan as follows. The comparator's first stage
-runs at 256 nA in both phases, DUMP is held by a diode-connected sink
-rather than at the trip voltage, and its reset switches are of minimum
-size, so that little channel charge lands on COMP. The memory's cascode is
+runs at 256 nA in both phases, and its reset switches are of minimum size,
+so that little channel charge lands on COMP. DUMP is held near the trip
+voltage by a common-gate PMOS biased from a replica of the first stage,
+with no feedback loop, rather than by an amplifier and an NMOS sink. A
+PMOS from COMP to VSS with its gate on the first stage's output keeps COMP
+from running above the DAC's bit lines once a trial is decided. The DAC's
+switch drivers take their on level from VBPCD, a shunt-regulated copy of
+VBPC, rather than from VBPC with a capacitor. The memory's cascode is
 driven by a local amplifier that holds its drain just below the held gate,
 so VBNC biases nothing and is held at VSS, and the input bias is cancelled
 by two sources that take turns. The always-on gates of csar_power hold
@@ -192,10 +197,12 @@ layout_rules` measures LU.b and the wide-metal spacings on both layouts.
 The longer runs stay outside CI and are recorded in doc/: `make
 error_budget` measures the plan's error budget by source at the three
 corners, `make -j3 crossings` runs each block's shortest bench at the four
-crossing corners, `make model_inputs` compares the model with the
+crossing corners, `make -j8 code_crossings` converts the eight-point set
+and the held full-scale input at the twelve crossings of process, supply
+and temperature, `make model_inputs` compares the model with the
 transistors on inputs outside the eight-point set, `make
-model_fault_weights` runs the model bench on a copy with the DAC's planted
-fault, `make power_blocks` measures the analog blocks' supply currents, and
+model_fault_weights` runs the convert bench on a copy with the DAC's
+planted fault, `make power_blocks` measures the analog blocks' supply currents, and
 `make flow_png flow_cells` draws the routed controller and counts its
 cells. `make datasheet_plots RUN=FOLDER LABEL=NAME` draws the datasheet's
 curves from a whole sign-off run's build/signoff folder; it needs
@@ -214,7 +221,7 @@ matplotlib, which CI does not install.
 | model/csar_adc_model.sv | the converter's real-number model |
 | flow/ | the controller through the kit's stock OpenROAD flow, with its constraints |
 | tb/ | ngspice benches, one a row, the model's decks, and the Icarus benches of the wake-up count, the logic and the reset |
-| tools/ | measurements read by the benches, the model bench, the flow's figures, the netlist writer of the logic, the netlist comparison of redrawn schematics and the datasheet's curves |
+| tools/ | measurements read by the benches, the convert and convert_hold command benches, the writer of the metered top level, the flow's figures, the netlist writer of the logic, the netlist comparison of redrawn schematics and the datasheet's curves |
 | tests/ | tests of the measurements; test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (csar, csar_dac, csar_comparator), the specification's limits and the open items |
 | mk/ | make fragments of the logic, the layouts and the runs outside CI, with the configurations of the latter |

@@ -3,8 +3,8 @@
 ## 1 Design
 
 csar_bias turns the 4 nA at IUNIT into the gate lines VBP and VBPC for the
-PMOS current sources, VBN for the NMOS current sources and VBNC for the
-memory's NMOS cascodes. csar_dac is the binary-weighted current DAC of 255
+PMOS current sources, VBPCD for the DAC's switch drivers, VBN for the NMOS
+current sources and VBNC for the memory's NMOS cascodes. csar_dac is the binary-weighted current DAC of 255
 PMOS units and a half unit, steered by switch pairs that are also the bit
 lines' cascodes. csar_dac_unit is one unit of the DAC. The DAC netlist
 spice/csar_dac.spice is typed out by spice/gen_csar_dac.py.
@@ -38,7 +38,18 @@ to 59 pA per um2 at the fast corner) would flow straight into the reference.
 ### 1.3 Lines
 
 VBPC comes from a diode stack of two PMOS of 0.15 um by 12.5 um carrying
-16 nA from NG copies. It puts every bit line 0.17 V to 0.25 V below VDDA.
+16 nA from NG copies, with a 0.94 pF MIM capacitor (CPC) to VDDA against the
+kicks of COMP's swings through the memory's cascodes. VBPCD, the on level
+of the DAC's switch drivers, is a shunt-regulated copy of VBPC. A second
+stack of the same devices, two in parallel at 32 nA (MRS0, MRS1), gives
+VBPR, and the PMOS diode MRG (20 um by 0.5 um, body on its source) drops it
+to VGC, which a 0.6 pF MIM capacitor (CG) holds against MRF's gate
+capacitance. The follower MRF, eight copies of MRG, carries the 256 nA that
+MU0 and MU1 copy from the second stack, so VBPCD sits one MRG drop above
+VGC, at VBPR. Every falling switch gate pushes charge into VBPCD and MRF
+sinks it, so the line cannot climb from frame to frame, and nothing of it
+reaches VBPC (the design notes, Section 7.1). The bit lines sit 0.17 V to
+0.25 V below VDDA.
 VBN is a diode sg13_lv_nmos w=1u l=4u fed by eight unit copies (32 nA).
 VBNC is a stack of two diodes, each two sg13_lv_nmos in series, fed by four
 unit copies (16 nA). The schematic now holds w=0.15u l=4u for these four
@@ -52,10 +63,11 @@ VBP, source and body VDDA) on bit line BLk, placed as the bit map
 layout/csar_dac_map.txt gives, together with 69 dummies whose drains are on
 VDDA (the DAC layout document, Section 3). Each bit line has one switch
 pair to COMP and DUMP, the same size on both sides. A driver inverter on
-VDDA and VBPC takes the ON switch's gate to VBPC and the OFF switch's gate to
-VDDA. The half unit is one device of double length, w=1.5u l=32u, which
+VDDA and VBPCD takes the ON switch's gate to VBPCD and the OFF switch's gate
+to VDDA. DUMP is held near the comparator's trip voltage by the holder in
+csar_comparator. The half unit is one device of double length, w=1.5u l=32u, which
 gives 1.987 nA at tt (0.003 LSB short). It is steered into SNODE while CONV
-is low and into DUMP otherwise. A 1.4 pF MIM capacitor decouples VBPC to
+is low and into DUMP otherwise. A 1.4 pF MIM capacitor decouples VBPCD to
 VDDA. The wire loads are those extracted from the layout (the DAC layout
 document, Section 6); the schematic carries none.
 
@@ -65,8 +77,8 @@ The subcircuits have the port orders below.
 
 | subcircuit | ports |
 |---|---|
-| csar_bias | IUNIT EN VBP VBPC VBN VBNC VDDA VSS |
-| csar_dac | VBP VBPC B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CONV EN COMP DUMP SNODE VDDA VSS |
+| csar_bias | IUNIT EN VBP VBPC VBPCD VBN VBNC VDDA VSS |
+| csar_dac | VBP VBPCD B7 B6 B5 B4 B3 B2 B1 B0 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 CONV EN COMP DUMP SNODE VDDA VSS |
 | csar_dac_unit | BL VBP VDDA |
 
 ## 3 Device sizes
@@ -98,6 +110,12 @@ The bias devices that set accuracy or speed are listed below.
 | MPF x24 | 0.15 / 0.6 | gate-line follower |
 | MPD x6 | 6 / 16 | gate-line pull-up, 24 unit areas |
 | CC x5 | MIM 40 / 40 | compensation, 12 pF |
+| MRS0, MRS1 x2 | 0.15 / 12.5 | copy of the VBPC stack, 32 nA |
+| MRG | 20 / 0.5 | replica of the follower |
+| MU0, MU1 x16 | 0.15 / 12.5 | follower's source, 256 nA |
+| MRF x8 | 20 / 0.5 | VBPCD follower |
+| CG | MIM 20 / 20 | VGC, 0.6 pF |
+| CPC | MIM 25 / 25 | VBPC, 0.94 pF |
 
 ## 4 Operating point
 
@@ -120,8 +138,9 @@ less the line.
 
 ## 5 Currents
 
-The bias block draws 236 nA to 237 nA from VDDA at all three corners, made
-up as follows.
+The bias block drew 236 nA to 237 nA from VDDA at all three corners before
+the VBPCD lines were added, which add 288 nA by ratio. The branches are
+listed below.
 
 | branch | current (nA) |
 |---|---|
@@ -130,6 +149,8 @@ up as follows.
 | helper pair tail | 8 |
 | follower bias on NG | 16 |
 | VBPC | 16 |
+| VBPCD stack | 32 |
+| VBPCD follower | 256 |
 | VBN | 32 |
 | VBNC | 16 |
 

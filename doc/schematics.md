@@ -24,9 +24,9 @@ Every cell follows the same conventions, listed below.
    end.
 2. Signal flow runs from left to right. Inputs enter on the left and
    outputs leave on the right. A port on a node inside the drawing (IIN,
-   SNODE and OUT of csar_memory, IUNIT and the four lines of csar_bias)
+   SNODE and OUT of csar_memory, IUNIT and the five lines of csar_bias)
    sits at the end of a short stub on that node, and DUMP of
-   csar_comparator enters at the right beside its sink.
+   csar_comparator enters at the right beside its holder.
 3. A cascode stands directly below its PMOS source, or above its NMOS
    sink, and the bodies of a stack share one wire where they sit on the
    same rail.
@@ -59,16 +59,32 @@ The cells are laid out as the following table gives.
 
 | cell | left to right |
 |---|---|
-| csar_bias | enable inverters, NG follower and its bias sink, IUNIT diode, 1:16 copy under the PMOS reference and CC, gate-line helper with its tail, follower and pull-up, cascode line, NMOS lines |
+| csar_bias | enable inverters, NG follower and its bias sink, IUNIT diode, 1:16 copy under the PMOS reference and CC, gate-line helper with its tail, follower and pull-up, cascode line with CPC, driver cascode line with CG and its standby ties, NMOS lines |
 | csar_memory | local logic, drain regulator, memory with J above and hold capacitor and gate switch beside it, input bias IA, input and steering, input bias IB, replica |
 | csar_dac_unit | one PMOS unit from VDDA to BL |
-| csar_comparator | standby tie of COMP, reset switch across stage 1, stage 1 with its eight loads, stages 2 and 3 with their ties, output gate, dump sink |
+| csar_comparator | standby tie of COMP, reset switch across stage 1, clamp of COMP under MP1, stage 1 with its eight loads, stages 2 and 3 with their ties, output gate, dump holder with its ties |
 | csar_power | power switch with the decap, reset release, output clamps |
 
 The NG copies of csar_bias stand in one row, with both gates of each stack
 on one gate line below them. In csar_memory the steering switches join the
 vertical nodes BA, IIN, IX, BB, SNODE and R, and each horizontal line runs
 below the end of every column that it does not join, so none crosses.
+
+The driver cascode line of csar_bias stands in two columns. The replica
+stack MRS0 and MRS1 and the drop MRG stand over their tail on the left, and
+the copy MU0 and MU1 and the follower MRF stand on the right, so that both
+mirrors join their gates by straight wires between the columns. The ties of
+VGC and VBPR and the capacitor CG stand to the left of the first column.
+
+The replica stack of the dump holder in csar_comparator is eight instances
+in one column, MHR1 at the top, with its gates on one line to the right that
+also feeds MHB. MHG and the sink MHN stand below the stack, and MHB and the
+common-gate device MHC form a second column on DUMP.
+
+The clamp MCL of csar_comparator stands between the reset switch and stage
+1, directly under the input device MP1. Its source climbs to COMP at MP1's
+gate, its gate reaches N1 by a short wire to the right, and its drain and
+body carry the VSS and VDDA labels below it.
 
 ## 4 Checks
 
@@ -134,6 +150,18 @@ The following commands were run with PDK_ROOT set, from the project root.
          xschem/csar_memory.sch
        rsvg-convert -b white -o /tmp/csar_memory.png /tmp/csar_memory.svg
        convert /tmp/csar_memory.png -colors 32 PNG8:doc/csar_memory_schematic.png
+
+The clamp MCL was added to csar_comparator after these steps. The cell was
+netlisted with `make netlists` and compared with its target netlist in
+build/target by the command below.
+
+    python3 tools/compare_netlists.py build/target/csar_comparator.spice \
+      build/xschem/csar_comparator.spice
+
+It printed the lines below and exited with 0.
+
+    csar_comparator.spice: same, 37 devices
+    1 same, 0 different
 
 ## 5 Notes
 
