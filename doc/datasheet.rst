@@ -21,13 +21,16 @@ The converter holds four analog blocks and the controller, as below.
 block               function
 ==================  ===============================================================
 csar_bias           copies IUNIT into the gate lines of the DAC, memory and
-                    comparator; a helper amplifier drives the DAC's gate line
+                    comparator; a helper amplifier drives the DAC's gate line,
+                    and a PMOS follower holds the on level of its switch drivers
 csar_memory         holds IIN plus the DAC's half unit on a MIM capacitor; its
                     bias J comes from one source in both phases and cancels
 csar_dac            255 PMOS units of 4 nA in eight bits; each bit's switch pair
                     steers into COMP or a dump node held near the trip voltage
 csar_comparator     current-limited long-channel inverter chain with a reset
-                    switch; its last stage drives DEC on VDDD
+                    switch; it holds the dump node near its trip voltage and
+                    clamps COMP once a trial is decided; its last stage drives
+                    DEC on VDDD
 csar_sar            ten-cycle SAR controller in sg13g2_stdcell, on a switched
                     supply VDDL from csar_power, with a 1024-clock wake-up
 ==================  ===============================================================

@@ -366,8 +366,10 @@ table below, with what was done about each.
 
 The landed converter was run whole at the fast corner with an input held
 0.4 LSB below a code centre near full scale, and its DAC lines and dump
-node were read at the end of every comparator reset. The findings are
-listed in the table below, with what was done about each.
+node were read at the end of every comparator reset. The repairs were then
+run through the block benches, and the logs of the command benches were
+read. The findings are listed in the table below, with what was done about
+each.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +380,16 @@ listed in the table below, with what was done about each.
      - Severity
      - Fix
      - Covered by
+   * - X1
+     - The command benches wrote their decks behind the corner's header,
+       and the decks' default .param vdd=1.2 came after it, so the DAC
+       sweep and the noise runs of the convert and convert_hold benches ran
+       at 1.2 V at the slow and fast corners.
+     - Wrong figure
+     - tools/model_bench.py repeats the header's .param lines after every
+       deck that it writes, and a test holds their order.
+     - tests/test_model_bench.py; the DAC sweep's logs print VDDA's trip
+       level at the corner's supply.
    * - X3
      - The switch drivers take their on level from VBPC, so every falling
        gate leaves its charge there. At fast 1018.4 nA read 254, 253 and
@@ -414,3 +426,15 @@ listed in the table below, with what was done about each.
        the half unit at the sample, with the DAC switching as in a
        conversion.
      - sample_hold at fast and slow.
+   * - X12
+     - With VBPC quiet, a full-scale trial that drives COMP above the bit
+       lines drags them up through the on switches, the DAC units fall
+       into triode and kick VBP, and the helper leaves 0.13 mV on VBP. The
+       comparator bench's recovery trial aimed at +2 nA then read -2.57 nA
+       at slow and was decided negative.
+     - Serious
+     - A PMOS from COMP to VSS with its gate on N1 sinks the excess once
+       the first stage has decided, so COMP stays near the trip voltage
+       (doc/design_notes.rst 3.4).
+     - comparator at slow: every trial decided right, recovery trials
+       printed.

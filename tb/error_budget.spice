@@ -8,9 +8,9 @@ csar error_budget  systematic error sources by block, from device currents
 * then holds four frames with inputs of 0, 0, 1020 nA and 0. The DAC stays
 * at code 255 on its own COMP source, so its full-scale current is read
 * apart from the held current at the memory's output. Both sources follow a
-* copy of the comparator's first stage in reset. DUMP sinks into a copy of
-* the comparator's dump diode through a sense source, which carries the half
-* unit while CONV is high. tools/error_budget.py reads the table and prints
+* copy of the comparator's first stage in reset. DUMP is held at the same
+* trip voltage, where the comparator's holder keeps it, through a sense
+* source, which carries the half unit while CONV is high. tools/error_budget.py reads the table and prints
 * each source in LSB.
 *
 * The start is not from standby as in the other benches. From standby with
@@ -71,9 +71,9 @@ Etrip    comp       0      trip   0     1
 Vdac_comp    comp   comp_dac    0
 Vmemory_out  comp   comp_memory 0
 
-* DUMP on a copy of the comparator's dump diode
+* DUMP at the trip voltage
 Vdump    dump       dump_sink   0
-XDS      dump_sink  dump_sink   0  0    sg13_lv_nmos w=2u l=1u
+Edump    dump_sink  0      trip   0     1
 
 * ----------------------------------------------------------------------------
 * Logic through 1 kOhm into kit buffers

@@ -208,6 +208,7 @@ def test_assemble_drops_views_of_the_netlist(tmp_path):
         f".include {tmp_path}/kit.lib\n.model m d_cosim simulation=\"$ROOT/build/x.so\"\n.end\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt drawn a b\nR1 a b 2k\n.ends\n")
+    (tmp_path / "header.spice").write_text(".temp 0\n.param vdd=1.08\n")
     text = bench.assemble(root / "tb/deck.spice", root.resolve(), tmp_path / "header.spice", netlist)
     assert "R1 a b 1k" not in text
     assert ".subckt top a" in text
@@ -215,6 +216,24 @@ def test_assemble_drops_views_of_the_netlist(tmp_path):
     assert f"{root.resolve()}/build/x.so" in text
     assert "deck title" not in text
     assert text.count(".end\n") == 1
+
+
+def test_assemble_corner_parameters_last(tmp_path):
+    (tmp_path / "deck.spice").write_text("title\n.param vdd=1.2 vddd=1.2\nR1 a 0 {vdd}\n")
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "header.spice").write_text(".lib kit.lib tt\n.param vdd=1.08\n.param vddd=1.08\n.temp 0\n")
+    text = bench.assemble(tmp_path / "deck.spice", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = text.splitlines()
+    assert lines.index(".param vdd=1.08") > lines.index(".param vdd=1.2 vddd=1.2")
+    assert lines.index(".param vddd=1.08") > lines.index(".param vdd=1.2 vddd=1.2")
+    assert ".temp 0" not in lines and lines[-1] == ".end"
+
+
+def test_assemble_missing_header_fails(tmp_path):
+    (tmp_path / "deck.spice").write_text("title\nR1 a 0 1k\n")
+    (tmp_path / "cells.spice").write_text("")
+    with pytest.raises(bench.BenchError):
+        bench.assemble(tmp_path / "deck.spice", tmp_path, tmp_path / "absent.spice", tmp_path / "cells.spice")
 
 
 def test_assemble_missing_replacement_fails(tmp_path):

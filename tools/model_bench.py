@@ -105,8 +105,20 @@ def inline(path, root, defined, top=True):
     return kept
 
 
+def corner_parameters(header):
+    """The header's .param lines. ngspice takes the last value of a
+    parameter, so they are repeated after the deck, whose own defaults
+    would otherwise hold the deck at 1.2 V at every corner."""
+    try:
+        lines = header.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the header {header}: {error}") from error
+    return [line for line in lines if re.match(r"(?i)^\s*\.param\s", line)]
+
+
 def assemble(deck, root, header, netlist, replace=None):
-    """Text of a runnable deck: title, header, netlist, then the deck."""
+    """Text of a runnable deck: title, header, netlist, the deck, then the
+    corner's parameters again."""
     try:
         defined = subcircuits(netlist.read_text())
     except OSError as error:
@@ -116,7 +128,9 @@ def assemble(deck, root, header, netlist, replace=None):
         if old not in body:
             raise BenchError(f"{deck.name} has no line '{old}' to replace")
         body = body.replace(old, new)
-    return f"* model bench: {deck.name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n.end\n"
+    corner = "\n".join(corner_parameters(header))
+    return (f"* model bench: {deck.name}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n"
+            f"{corner}\n.end\n")
 
 
 def run_spice(name, text, folder):

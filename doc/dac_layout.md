@@ -17,7 +17,7 @@ The parts are stacked from top to bottom as follows.
 1. A VDDA well tie along the top, under it the VBP poly contacts and the VBP
    bus on Metal2.
 2. The unit array, 18 rows of 18 positions: 256 places for units inside a
-   ring of 68 dummies. The MIM decoupling capacitor of VBPC (30 um by 30 um)
+   ring of 68 dummies. The MIM decoupling capacitor of VBPCD (30 um by 30 um)
    lies over the array's right end, on Metal5 and TopMetal1.
 3. A second VDDA well tie, then nine Metal2 bit lines, one for each bit and
    one for the half unit.
@@ -107,7 +107,7 @@ Each slice stacks, from top to bottom, its standby tie (0.15 um by 2 um, gate
 EN), a landing where the bit line comes down on Metal3 from its bus, the
 DUMP and COMP lines on Metal2, the switch pair as one strip [DUMP, GD, bit
 line, GC, COMP] with its gate contacts below, and the driver pair as a PMOS
-strip [GD, BN, VDDA, B, GC] over an NMOS strip [GD, BN, VBPC, B, GC] on the
+strip [GD, BN, VDDA, B, GC] over an NMOS strip [GD, BN, VBPCD, B, GC] on the
 same two poly lines. The driver inputs go down on Metal3 to the block's
 bottom edge. The slices run from bit 0 to bit 7, then the half unit's slice,
 whose far side is SNODE, and CONV's inverter, which feeds the half slice's
@@ -115,7 +115,7 @@ CONVN input on Metal1.
 
 A VDDA well tie runs above the slices and a VSS substrate tie below the
 NMOS. The half unit (1.5 um by 32 um) lies left of the slices under the
-array's free middle band, where VBP comes down to its gate. The VBPC line
+array's free middle band, where VBP comes down to its gate. The VBPCD line
 leaves the slices to the right, where a stack of vias climbs to the
 capacitor's TopMetal1 plate; its Metal5 plate drops onto the array's lower
 VDDA tie.
@@ -128,7 +128,7 @@ gives.
 | port              | layer  | place                                        |
 |-------------------|--------|----------------------------------------------|
 | VBP               | Metal2 | bus over the array's top edge                |
-| VBPC              | Metal2 | line between the driver PMOS and NMOS        |
+| VBPCD             | Metal2 | line between the driver PMOS and NMOS        |
 | B7 to B0          | Metal3 | bottom edge, under each slice's right input  |
 | BN7 to BN0        | Metal3 | bottom edge, under each slice's left input   |
 | CONV              | Metal2 | link along the bottom edge of the half slice |
