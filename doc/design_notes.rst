@@ -555,9 +555,9 @@ climbed from frame to frame, and the 1.4 pF capacitor on it only slowed the
 climb. Every device biased from VBPC moved with it.
 
 The drivers now take their on level from VBPCD, a shunt-regulated copy of
-VBPC in csar_bias. A copy of the VBPC stack at 32 nA gives VBPR, a PMOS
-diode MRG drops it to VGC, and the follower MRF, eight copies of MRG at 256
-nA from a copy of the stack, holds VBPCD one drop above VGC, at VBPR. MRF
+VBPC in csar_bias. A copy of the VBPC stack at 32 nA, MRS, gives VBPR, a
+PMOS diode MRG drops it to VGC, and the follower MRF, eight copies of MRG at
+256 nA from MU, a copy of MRS, holds VBPCD one drop above VGC, at VBPR. MRF
 sinks whatever charge the drivers push into VBPCD, so the line cannot
 climb. The DAC's 1.4 pF capacitor now sits on VBPCD. In a bench of the bias
 alone, run by hand on the work tree, a 28 fC step (every switch gate
@@ -605,3 +605,16 @@ both corners, and the bench now runs so. Under reltol=1e-3 with the
 tighter abstol and chgtol it also ran, and its error read -1.08 nA at fast
 and +1.01 nA at slow against -0.85 and +1.01 nA under reltol=1e-4, both
 before the clamp was added. These runs were made by hand on the work tree.
+
+7.4 Standby with stacked copies
+-------------------------------
+
+MRS and MU were first stacks of two devices, like the VBPC stack they copy.
+In standby both devices of each stack are off, and the node between them
+floats on leakage, which at 0 C is so small that the simulator's 1 TOhm
+shunts set it (0.32 V and 0.07 V). The standby bench at the ss_bcs crossing
+then did not finish 0.3 us of its 200 us in several minutes and ran out of
+its 30 minutes in the crossing run. With each stack drawn as one device of
+the same length, the same bench ran its 200 us in 9 s and read 17.1 nW, and
+the offset of VBPCD from VBPC stayed within 0.9 mV of the stacked copies'
+at tt, slow and fast. These runs were made by hand on the work tree.

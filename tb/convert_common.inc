@@ -50,7 +50,7 @@ Iddd     0          vddd {vddd/10}
 Rddd     vddd       0    10
 Cddd     vddd       0    100p
 
-* IUNIT from a cascoded reference, IIN from the sensor
+* IUNIT from a cascoded reference, IIN from the sensor, metered at the pin
 Iunit    0          iunit 4n
 Cunit    iunit      0 1p
 Runit    iunit      0 1T

@@ -361,16 +361,14 @@ N 3130 -350 3130 -300 {}
 N 3110 -350 3130 -350 {}
 N 3110 -270 3110 -110 {}
 N 3110 -110 3320 -110 {}
+N 3320 -270 3320 -110 {}
+N 3620 -270 3620 -90 {}
+N 3380 -300 3380 -90 {}
 N 3320 -560 3320 -350 {}
 N 3320 -350 3320 -330 {}
 N 3300 -300 3320 -300 {}
 N 3300 -350 3300 -300 {}
 N 3300 -350 3320 -350 {}
-N 3300 -160 3320 -160 {}
-N 3300 -300 3300 -160 {}
-N 3320 -270 3320 -200 {}
-N 3320 -200 3320 -190 {}
-N 3320 -130 3320 -110 {}
 N 3320 -110 3320 -90 {}
 N 3320 -90 3320 -70 {}
 N 3320 -70 3320 -50 {}
@@ -379,10 +377,6 @@ N 3300 -70 3300 -20 {}
 N 3300 -70 3320 -70 {}
 N 3360 -300 3380 -300 {}
 N 3380 -300 3580 -300 {}
-N 3360 -160 3380 -160 {}
-N 3380 -160 3580 -160 {}
-N 3380 -300 3380 -160 {}
-N 3380 -160 3380 -90 {}
 N 3320 -90 3380 -90 {}
 N 3360 -20 3380 -20 {}
 N 3380 -20 3580 -20 {}
@@ -414,11 +408,6 @@ N 3620 -350 3620 -330 {}
 N 3620 -300 3640 -300 {}
 N 3640 -350 3640 -300 {}
 N 3620 -350 3640 -350 {}
-N 3620 -160 3640 -160 {}
-N 3640 -300 3640 -160 {}
-N 3620 -270 3620 -200 {}
-N 3620 -200 3620 -190 {}
-N 3620 -130 3620 -90 {}
 N 3620 -90 3620 -70 {}
 N 3620 -70 3620 -50 {}
 N 3620 -20 3640 -20 {}
@@ -559,11 +548,11 @@ C {lab_pin.sym} 3070 -300 0 0 {name=l42 sig_type=std_logic lab=ENI}
 T {standby ties} 3000 -400 0 0 0.2 0.2 {}
 C {lab_wire.sym} 3250 -110 0 0 {name=l43 sig_type=std_logic lab=VBPR}
 C {lab_wire.sym} 3200 80 0 0 {name=l44 sig_type=std_logic lab=VGC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -300 0 1 {name=MRS0 l=12.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -160 0 1 {name=MRS1 l=12.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 3320 -200 0 0 {name=l45 sig_type=std_logic lab=NCR}
-T {VBPC stack replica,
-two in parallel, 32 nA} 3400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -300 0 1 {name=MRS l=25u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {VBPC stack replica, one device
+as long as the stack, so no
+node floats in standby; two
+in parallel, 32 nA} 3400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -20 0 1 {name=MRG l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {gate drop, at the
 density of MRF} 3400 -120 0 0 0.2 0.2 {}
@@ -574,10 +563,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3300 420 0 0 {name=MBRG l=16u w=0.5u ng=1 m=8 mod
 C {lab_wire.sym} 3320 370 0 0 {name=l47 sig_type=std_logic lab=NRGM}
 C {lab_wire.sym} 3320 265 0 0 {name=l48 sig_type=std_logic lab=NRG}
 T {32 nA} 3220 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=MU0 l=12.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -160 0 0 {name=MU1 l=12.5u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_wire.sym} 3620 -200 0 0 {name=l49 sig_type=std_logic lab=NU}
-T {stack copy x8,
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -300 0 0 {name=MU l=25u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {MRS copy x8,
 256 nA} 3670 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -20 0 0 {name=MRF l=0.5u w=20u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 T {shunt follower, sinks the

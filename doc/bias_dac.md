@@ -40,13 +40,14 @@ to 59 pA per um2 at the fast corner) would flow straight into the reference.
 VBPC comes from a diode stack of two PMOS of 0.15 um by 12.5 um carrying
 16 nA from NG copies, with a 0.94 pF MIM capacitor (CPC) to VDDA against the
 kicks of COMP's swings through the memory's cascodes. VBPCD, the on level
-of the DAC's switch drivers, is a shunt-regulated copy of VBPC. A second
-stack of the same devices, two in parallel at 32 nA (MRS0, MRS1), gives
-VBPR, and the PMOS diode MRG (20 um by 0.5 um, body on its source) drops it
-to VGC, which a 0.6 pF MIM capacitor (CG) holds against MRF's gate
-capacitance. The follower MRF, eight copies of MRG, carries the 256 nA that
-MU0 and MU1 copy from the second stack, so VBPCD sits one MRG drop above
-VGC, at VBPR. Every falling switch gate pushes charge into VBPCD and MRF
+of the DAC's switch drivers, is a shunt-regulated copy of VBPC. MRS, two
+PMOS of 0.15 um by 25 um in parallel, as long as the VBPC stack and at 32
+nA, gives VBPR. It is a single device rather than a stack, so that no node
+between two devices floats in standby. The PMOS diode MRG (20 um by 0.5 um,
+body on its source) drops VBPR to VGC, which a 0.6 pF MIM capacitor (CG)
+holds against MRF's gate capacitance. The follower MRF, eight copies of
+MRG, carries the 256 nA that MU copies from MRS, so VBPCD sits one MRG drop
+above VGC, at VBPR. Every falling switch gate pushes charge into VBPCD and MRF
 sinks it, so the line cannot climb from frame to frame, and nothing of it
 reaches VBPC (the design notes, Section 7.1). The bit lines sit 0.17 V to
 0.25 V below VDDA.
@@ -110,9 +111,9 @@ The bias devices that set accuracy or speed are listed below.
 | MPF x24 | 0.15 / 0.6 | gate-line follower |
 | MPD x6 | 6 / 16 | gate-line pull-up, 24 unit areas |
 | CC x5 | MIM 40 / 40 | compensation, 12 pF |
-| MRS0, MRS1 x2 | 0.15 / 12.5 | copy of the VBPC stack, 32 nA |
+| MRS x2 | 0.15 / 25 | copy of the VBPC stack, 32 nA |
 | MRG | 20 / 0.5 | replica of the follower |
-| MU0, MU1 x16 | 0.15 / 12.5 | follower's source, 256 nA |
+| MU x16 | 0.15 / 25 | follower's source, 256 nA |
 | MRF x8 | 20 / 0.5 | VBPCD follower |
 | CG | MIM 20 / 20 | VGC, 0.6 pF |
 | CPC | MIM 25 / 25 | VBPC, 0.94 pF |

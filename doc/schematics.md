@@ -71,9 +71,9 @@ vertical nodes BA, IIN, IX, BB, SNODE and R, and each horizontal line runs
 below the end of every column that it does not join, so none crosses.
 
 The driver cascode line of csar_bias stands in two columns. The replica
-stack MRS0 and MRS1 and the drop MRG stand over their tail on the left, and
-the copy MU0 and MU1 and the follower MRF stand on the right, so that both
-mirrors join their gates by straight wires between the columns. The ties of
+MRS and the drop MRG stand over their tail on the left, and the copy MU and
+the follower MRF stand on the right, so that both mirrors join their gates
+by straight wires between the columns. The ties of
 VGC and VBPR and the capacitor CG stand to the left of the first column.
 
 The replica stack of the dump holder in csar_comparator is eight instances
