@@ -87,7 +87,10 @@ unit (2 nA) when SAMPLE falls, half a cycle before IIN is steered away
 from it. In cycles 2 to 9 the memory's output and the DAC meet at COMP.
 The comparator is reset while CLK is high and integrates the difference
 while CLK is low; DEC is high when the held current exceeds the DAC's, and
-the bit is then kept. DEC is registered at each rising edge from cycle 3
+the bit is then kept. The bits that the DAC does not steer into COMP flow
+into the dump node, which the comparator holds within about 50 mV of its
+trip voltage, and once the comparator has decided that COMP rises, a clamp
+keeps COMP near the trip voltage, below the DAC's bit lines. DEC is registered at each rising edge from cycle 3
 to the next cycle 0, where DOUT takes the result and DRDY is high for one
 clock. DAC bits change only while RST is high.
 
@@ -99,19 +102,18 @@ controller's supply VDDL is switched off, and always-on gates hold DOUT
 and DRDY low. When EN rises the bias starts, and two always-on flip-flops
 release the controller's reset on the second falling clock edge after
 VDDL is up. DRDY stays low for the first 1024 clocks after the release,
-while the bias settles (0.2% within 185 us at the slow corner,
-Section 5.3); the first DRDY came at clock 1030 of the RTL and of the gate netlist in
-run G. The
-input and the clock may run while EN is low.
+while the bias settles (0.2% within 161 us at the slow corner,
+Section 5.3); the first DRDY came at clock 1030 of the RTL and of the gate
+netlist in run J. The input and the clock may run while EN is low.
 
 4. Characteristics
 ==================
 
 The table below gives every row of the specification and the project's
-own rows with the figure of run G, the whole CI run on a clean clone of
-commit "DAC fault's effect on the model's weights recorded; its open item
-closed" (dbd4aa4), unless another run is named. The view is the
-extracted layout of the DAC and comparator with the other blocks as
+own rows with the figure of run J, the whole CI run on a clean clone of
+commit "Driver line's stack copies drawn as single devices, so no node
+floats in standby" (2806d1d), unless another run is named. The view is
+the extracted layout of the DAC and comparator with the other blocks as
 schematics, unless the table says otherwise; the model's rows use the
 model fitted at that corner.
 
@@ -121,22 +123,37 @@ model fitted at that corner.
 
    * - row
      - limit
-     - run G
+     - run J
      - corner
      - view
    * - codes_typical, worst code error, eight-point set
      - 1 LSB
-     - 1 LSB: 2, 252, 36, 214, 72, 178, 108, 142 for 10.9, 1013.3, 147.3, 858.2, 289.7, 712.9, 433.1 and 571.4 nA
+     - 1 LSB: 3, 253, 37, 214, 72, 178, 108, 143 for 10.9, 1013.3, 147.3, 858.2, 289.7, 712.9, 433.1 and 571.4 nA
      - tt
      - layout
    * - codes, worst code error
      - 1 LSB
-     - 1 LSB at each corner; slow 2, 253, 37, 214, 72, 178, 108, 142; fast 3, 252, 37, 214, 72, 178, 108, 142
+     - 1 LSB at each corner; slow 3, 254, 37, 215, 73, 178, 108, 143; fast 3, 253, 37, 214, 72, 178, 108, 143
+     - all
+     - layout
+   * - codes_held_full_scale (own)
+     - 1 LSB
+     - 1 LSB: 1018.4 nA held through three frames read 254, 255 and 254 in every frame at tt, slow and fast
+     - all
+     - layout
+   * - dac_in_conversion (own)
+     - 1 nA either sign
+     - 0.48, 0.65, 0.43 nA: the DAC's current at the end of each reset of those frames less its DC sweep
+     - all
+     - layout
+   * - dump_hold (own)
+     - 100 mV
+     - 40.1, 45.3, 38.2 mV: largest \|DUMP - COMP\| over 0 to 1.03 uA of dump current
      - all
      - layout
    * - codes_after_full_scale (own)
      - 1 LSB
-     - 1 LSB: 10.9 nA and 0 read 2 and 0 right after full scale
+     - 0 LSB: 10.9 nA and 0 read 3 and 0 right after full scale
      - all
      - layout
    * - convert_bias_on, convert_frame_edges (own)
@@ -146,37 +163,37 @@ model fitted at that corner.
      - layout
    * - dac_dnl, 10 fixed-seed samples
      - 0.75 LSB
-     - 0.07 to 0.56 LSB
+     - 0.09 to 0.24 LSB
      - tt
      - layout
    * - dac_inl, 10 fixed-seed samples, endpoint
      - 1 LSB
-     - 0.08 to 0.28 LSB
+     - 0.10 to 0.25 LSB
      - tt
      - layout
    * - comparator_resolve, 2 nA either side
      - 500 ns
-     - 90 ns, every trial right, recovery trials with 2.7 and -3.2 nA; COMP 46.9, 45.8 and 39.4 fF at codes 0, 128 and 255
+     - 110 ns, every trial right, recovery trials with +1.30 and -1.65 nA; COMP 43.2, 53.7 and 66.2 fF at codes 0, 128 and 255
      - slow
      - layout
-   * - sample_hold, held error over 10 us
+   * - sample_hold, held current at the memory's output over 10 us
      - 0.5 LSB
-     - 0.391 LSB
+     - 0.214 LSB (-0.85 nA)
      - fast
      - layout
    * - sample_hold_slow (own)
      - 0.5 LSB
-     - 0.228 LSB
+     - 0.254 LSB (+1.02 nA)
      - slow
      - layout
    * - memory_offset, 10 samples (own)
      - 0.5 LSB
-     - 0.10 to 0.25 LSB
+     - 0.14 to 0.27 LSB
      - tt
      - schematic
    * - bias_startup, 0.2% settling
      - 500 us
-     - 185 us
+     - 161 us
      - slow
      - layout
    * - bias_loop, phase margin
@@ -191,7 +208,7 @@ model fitted at that corner.
      - schematic
    * - standby
      - 300 nW
-     - 229.1 nW; least supply current 80.1 nA (own row, at least 0)
+     - 249.1 nW; least supply current 93.4 nA (own row, at least 0)
      - fast
      - layout
    * - wake-up rows (own)
@@ -201,17 +218,17 @@ model fitted at that corner.
      - RTL, gates
    * - model_agreement, eight-point set
      - 1 LSB
-     - 1 LSB at each corner
+     - 1, 1, 0 LSB at tt, slow, fast
      - all
      - model, layout
    * - enob (stretch)
      - 7.2 bit
-     - 6.80, 6.72, 6.90 bit, noise from .noise (Section 6)
+     - 6.79, 6.84, 6.90 bit, noise from .noise (Section 6)
      - all
      - model
    * - logic_bench, logic_checks
      - 0, at least 1
-     - 0 failures in 182310 checks, 620 codes
+     - 0 failures in 182310 checks
      - 
      - model
    * - logic_reset
@@ -236,13 +253,13 @@ model fitted at that corner.
      - routed
    * - codes_200k (stretch)
      - 1 LSB
-     - 1 LSB: 3, 253, 37, 214, 72, 177, 108, 142
+     - 1 LSB: 3, 253, 38, 214, 72, 178, 108, 143
      - tt
      - layout
 
 The DAC's and the comparator's own configurations (csar_dac and
-csar_comparator) passed DRC, LVS and their rows in run G, with the same
-DNL, INL and resolve figures as above.
+csar_comparator) passed DRC, LVS and their rows in run J, with DNL of 0.09
+to 0.24 LSB over the ten samples and the same resolve figures as above.
 
 5. Curves
 =========
@@ -258,7 +275,7 @@ PNGs are generated files, committed with that script.
 
 The DAC's current into COMP at every code, its DNL and its INL after
 endpoint gain correction, on the extracted DAC at tt for the ten
-fixed-seed mismatch samples of csar_dac's dac_sweep in run G. The largest
+fixed-seed mismatch samples of csar_dac's dac_sweep in run J. The largest
 steps sit at the major transitions of bits 5 to 7.
 
 5.2 Codes at each corner
@@ -266,7 +283,7 @@ steps sit at the major transitions of bits 5 to 7.
 
 .. image:: datasheet/codes.png
 
-The code error of the eight-point set at tt, slow and fast in run G,
+The code error of the eight-point set at tt, slow and fast in run J,
 with the whole converter on transistors and the extracted DAC and
 comparator. The markers of the three corners are set apart by 6 nA so
 that they do not cover each other.
@@ -277,7 +294,7 @@ that they do not cover each other.
 .. image:: datasheet/bias_startup.png
 
 The DAC's full-scale current per unit and the memory's J per unit after
-EN rises at the slow corner, bias with the extracted DAC array, run G.
+EN rises at the slow corner, bias with the extracted DAC array, run J.
 
 5.4 Comparator decision
 -----------------------
@@ -286,7 +303,7 @@ EN rises at the slow corner, bias with the extracted DAC array, run G.
 
 COMP, DEC and RST at the slow corner over two trials at code 128 with the
 held current 2 nA above and then 2 nA below the DAC's, with the extracted
-comparator loaded by the extracted DAC and the memory, run G.
+comparator loaded by the extracted DAC and the memory, run J.
 
 5.5 Power by block
 ------------------
@@ -295,12 +312,13 @@ comparator loaded by the extracted DAC and the memory, run G.
 
 The average supply current of each analog block over a full-scale frame at
 tt, as power at 1.2 V. The analog blocks come from the bench
-tb/power_blocks.spice (`make power_blocks`, by hand with the deck of commit 35fe0e5), in which ideal
-logic lines drive a full-scale frame; the logic's share is the VDDD
-figure of run B, with the logic as transistors from the operating point
-with EN high, which also holds the comparator's VDDD share drawn above
-it. The whole converter's power row has no value in CI
-(Section 9).
+tb/power_blocks.spice (`make power_blocks`, by hand on commit 2806d1d), in
+which ideal logic lines drive a full-scale frame; the logic's share is the
+VDDD figure of run B, with the logic as transistors from the operating
+point with EN high, which also holds the comparator's VDDD share drawn
+above it. The driver line adds 288 nA to the bias and the dump holder 160
+nA to the comparator against the earlier design. The whole converter's
+power row has no value in CI (Section 10).
 
 6. Model
 ========
@@ -332,7 +350,7 @@ noise, since the transient has none, and prints code_diff_lsb, and
 converts a seeded record of 4096 samples of a sine of 505 nA about
 510 nA, 127 cycles, with noise, for ENOB by a sine fit.
 
-The fitted parameters of run G are in the table below.
+The fitted parameters of run J are in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -343,64 +361,65 @@ The fitted parameters of run G are in the table below.
      - slow
      - fast
    * - BIT7 to BIT4, units
-     - 127.948, 63.978, 31.997, 15.999
-     - 127.869, 63.937, 31.975, 15.987
-     - 128.066, 64.044, 32.037, 16.023
+     - 127.939, 63.974, 31.995, 15.998
+     - 127.813, 63.910, 31.962, 15.981
+     - 128.096, 64.058, 32.043, 16.026
    * - BIT3 to BIT0, units
      - 7.999, 3.999, 2.000, 1.000
-     - 7.992, 3.994, 1.998, 0.999
-     - 8.015, 4.011, 2.008, 1.006
+     - 7.989, 3.992, 1.997, 0.999
+     - 8.017, 4.011, 2.008, 1.006
    * - ZERO, HALF, units
      - 0.000, 0.499
      - 0.000, 0.499
      - 0.003, 0.503
    * - GAIN
      - 1.0001
-     - 1.0005
-     - 0.9995
+     - 1.0003
+     - 0.9996
    * - OFFSET, nA
-     - -0.39
-     - 0.10
-     - -0.50
+     - -0.03
+     - 0.54
+     - -0.01
    * - DRIFT_ZERO, DRIFT_FULL over 6.5 us, nA
-     - 0.22, -0.41
-     - 0.15, -0.47
-     - 0.61, -0.06
+     - -0.14, -0.63
+     - 0.43, -0.34
+     - 0.19, -0.33
    * - NOISE_ZERO, NOISE_FULL, nA rms
-     - 2.51, 2.76
-     - 2.73, 2.95
+     - 2.50, 2.75
+     - 2.41, 2.62
      - 2.25, 2.50
    * - of it, comparator, nA rms
-     - 0.034
      - 0.033
+     - 0.031
      - 0.035
    * - codes on the model, eight-point set
-     - 3, 253, 37, 214, 72, 178, 108, 143
-     - 3, 254, 37, 215, 73, 178, 108, 143
+     - 3, 253, 37, 215, 72, 178, 108, 143
+     - 3, 254, 37, 215, 73, 179, 109, 143
      - 3, 253, 37, 214, 72, 178, 108, 143
    * - code_diff_lsb
      - 1
      - 1
-     - 1
+     - 0
    * - enob_bits, SINAD
-     - 6.80, 42.7 dB
-     - 6.72, 42.2 dB
+     - 6.79, 42.7 dB
+     - 6.84, 42.9 dB
      - 6.90, 43.3 dB
 
 Where the model and the transistors differ, the model reads one code
-higher: four, five and two of the eight inputs at tt, slow and fast. The transistors carry an error during
-conversion that the block runs do not see, from COMP's excursions acting
-on the held current and from the comparator's reset; at the slow corner
-in run G the transistors rejected the trial of
-code 143 for 571.4 nA, where the model's held current stood about 2 nA
-above the DAC's, so that error reaches about 2 nA (0.5 LSB) there. Inputs outside the eight-point set
-and the DAC fault's effect on the weights are in doc/model.md.
+higher: one of the eight inputs at tt, two at slow and none at fast. The
+transistors carry an error during conversion that the block runs do not
+see. In the held frames of convert_hold the held current at the memory's
+output stood -0.45, +1.04 and -0.77 nA from its sample at tt, slow and
+fast, in the worst reset of the three frames. Inputs outside the
+eight-point set and the DAC fault's effect on the weights are in
+doc/model.md.
 
-The noise estimate is 2.3 to 3.0 nA rms (0.56 to 0.74 LSB), most of it between 10 and 100 kHz, which
-the memory's sampling does not cancel over the 1.25 to 8.25 us between
-sample and decision. It is larger than the plan's 0.25 LSB for the
-memory's sampled noise, and the model's ENOB of 6.72 to 6.90 bits misses the
-stretch row of 7.2 bits. Without noise the model reads 7.97 bits at tt.
+The noise estimate is 2.2 to 2.8 nA rms (0.56 to 0.69 LSB), most of it
+between 10 and 100 kHz, which the memory's sampling does not cancel over
+the 1.25 to 8.25 us between sample and decision. It is larger than the
+plan's 0.25 LSB for the memory's sampled noise, and the model's ENOB of
+6.79 to 6.90 bits misses the stretch row of 7.2 bits. Without noise the
+model read 7.97 bits at tt with the parameters of run G.
 
 7. Abnormal use
 ===============
@@ -462,7 +481,7 @@ no half unit                             half a unit added to the sample        
 10. Open items
 ==============
 
-The items that signoff/pending holds after run G are listed below, each
+The items that signoff/pending holds after run J are listed below, each
 with its best figure.
 
 =======================  =========================================================================
@@ -472,12 +491,22 @@ power                    no value in CI: started from standby with the logic as 
                          ngspice stops with a time step too small on VDDA at the first clock
                          edge or at EN's rise under every supply and tolerance set tried; best
                          figure 6.07 uW at tt (VDDA 3.95 uW, VDDD 2.12 uW), run B, from the
-                         operating point with EN high
-enob                     stretch row, not met: 6.72 to 6.90 bits against 7.2 (Section 6)
-tolerance_change         vntol=1e-5 in the convert and sample_hold benches moved two codes by
-                         one and the worst held-current read by 0.35 nA at tt in the W5 test
+                         operating point with EN high; by block (Section 5.5) the analog
+                         blocks draw 3.93 uW from VDDA, 6.05 uW with run B's VDDD, an
+                         estimate
+enob                     stretch row, not met: 6.79 to 6.90 bits against 7.2 (Section 6)
+tolerance_change         vntol=1e-5 in the convert benches moved two codes by one and the worst
+                         held-current read by 0.35 nA at tt in the W5 test; the tighter abstol
+                         and chgtol could be compared only at fast, where the held-current
+                         error moved by 0.19 nA
 bias_startup_load        the bias start-up bench loads VBP with less gate area than the
-                         memory puts there; by scaling, about 23 us more than the 185 us printed
+                         memory puts there; by scaling, about 20 us more than the 161 us printed
+csar_bias_layout         the plan's drawn bias is not drawn yet; its schematic is simulated
+csar_memory_layout       the plan's drawn memory cell is not drawn yet; its schematic is
+                         simulated
+standby_crossing_ss_hot  the standby bench at the ss_hot crossing runs out of its time where IIN
+                         steps with EN low; 17.1 nW at ss_bcs and 249.1 nW at fast
+                         (doc/crossings.md, Section 5)
 =======================  =========================================================================
 
 11. Runs outside CI
@@ -491,6 +520,7 @@ target                      what it runs                                        
 ==========================  ====================================================  ===================
 make error_budget           the plan's error budget by source, three corners      doc/error_budget.md
 make -j3 crossings          each block's shortest bench at the crossing corners   doc/crossings.md
+make -j8 code_crossings     eight-point and held codes at twelve crossings        doc/crossings.md
 make model_inputs           model against transistors on other inputs, tt         doc/model.md
 make model_fault_weights    the model's weights with the DAC bit-map fault, tt    doc/model.md
 make power_blocks           supply current by analog block, tt                    this datasheet, 5.5

@@ -203,9 +203,9 @@ reset at 256 nA. DUMP then sits at the trip voltage, moved only by the
 change of MHC's gate-source voltage over the dump current. There is no
 loop, so nothing needs a stability row, and a 512 nA step on DUMP settles
 through MHC within 0.2 us, inside the first half of the reset. The
-holder adds 160 nA from VDDA. Run by hand on the work tree with the
-schematic comparator, the dump_hold bench gave a largest |DUMP - COMP| of
-42.7, 47.4 and 41.7 mV at tt, slow and fast over 0 to 1.03 uA.
+holder adds 160 nA from VDDA. In run J, with the extracted comparator, the
+dump_hold bench gave a largest |DUMP - COMP| of 40.1, 45.3 and 38.2 mV at
+tt, slow and fast over 0 to 1.03 uA.
 
 3.3 Reset switch charge on COMP
 -------------------------------
@@ -254,7 +254,9 @@ trip, and the bit lines stay where their switches hold them. In reset COMP
 and N1 are shorted and MCL has no gate voltage, and when COMP falls N1
 rises to VDDA. With MCL the recovery trials read +1.24 and -1.40 nA
 applied, every trial was decided right within 60 ns and VBP ended within
-0.014 mV of its value before. A clamp with its gate on VBPCD, switched on
+0.014 mV of its value before, by hand with the schematic comparator. In run
+J, with the drawn comparator, they read +1.30 and -1.65 nA, and every
+trial was decided right within 110 ns. A clamp with its gate on VBPCD, switched on
 by N2, read +0.59 nA. N2 sits high in reset, so that switch would also have
 left the clamp on at the start of every window.
 
@@ -578,8 +580,7 @@ source added 384 um2 of gate to VBP. The follower now has
 its own stack at 32 nA and takes its current from that stack, so nothing
 new loads VBP or the VBPC stack, and VGC carries 0.6 pF. The DAC's
 capacitor had slowed VBPC too, so the bias now settles faster than before:
-bias_startup at slow read 161 us against 185 us in run G, by hand on the
-work tree.
+bias_startup at slow read 161 us in run J against 185 us in run G.
 
 7.3 Tolerances of the converter benches
 ---------------------------------------

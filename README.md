@@ -50,46 +50,47 @@ The table below gives each row of the specification, and the project's own
 rows, with its figure. The DAC and the comparator are drawn (layout/) and
 simulated on their extracted netlists (capacitance only); the other blocks
 are schematics with junction areas. Every figure comes from `signoff run`
-within `.ci/run` on a clean clone with an empty HOME, run G, of the commit
-"DAC fault's effect on the model's weights recorded; its open item
-closed", unless another run is named. Run G ended SIGNOFF OPEN for csar
-(30 of 31 spec items passed, the one failing item on signoff/pending) and
-SIGNOFF PASS for csar_dac and csar_comparator, with 215 tests passed.
-doc/datasheet.rst gives the same figures with its curves. Run H, the same
-on the commit "Model bench reads the DAC sweep, hold windows and noise
-tables with the project's existing readers", gave the same verdicts and
-figures.
+within `.ci/run` on a clean clone with an empty HOME, run J, of the commit
+"Driver line's stack copies drawn as single devices, so no node floats in
+standby", unless another run is named. Run J ended SIGNOFF OPEN for csar
+(33 of 34 spec items passed, the one failing item on signoff/pending) and
+SIGNOFF PASS for csar_dac and csar_comparator, with 235 tests passed.
+doc/datasheet.rst gives the same figures with its curves.
 
 | row | limit | figure | corner | view |
 |---|---|---|---|---|
-| codes_typical, worst code error | 1 LSB | 1 LSB: codes 2, 252, 36, 214, 72, 178, 108, 142 for the eight inputs in order | tt | extracted DAC and comparator |
-| codes, worst code error | 1 LSB | 1 LSB at every corner; slow 2, 253, 37, 214, 72, 178, 108, 142; fast 3, 252, 37, 214, 72, 178, 108, 142 | all | extracted DAC and comparator |
-| codes_after_full_scale (own row) | 1 LSB | 1 LSB at every corner: 10.9 nA and 0 read 2 and 0 | all | extracted DAC and comparator |
+| codes_typical, worst code error | 1 LSB | 1 LSB: codes 3, 253, 37, 214, 72, 178, 108, 143 for the eight inputs in order | tt | extracted DAC and comparator |
+| codes, worst code error | 1 LSB | 1 LSB at every corner; slow 3, 254, 37, 215, 73, 178, 108, 143; fast 3, 253, 37, 214, 72, 178, 108, 143 | all | extracted DAC and comparator |
+| codes_held_full_scale (own row) | 1 LSB | 1018.4 nA held for three frames read 254, 255 and 254 in every frame at tt, slow and fast | all | extracted DAC and comparator |
+| dac_in_conversion (own row) | 1 nA either sign | 0.48, 0.65, 0.43 nA worst, DAC at the end of each reset against its DC sweep | tt, slow, fast | extracted DAC and comparator |
+| dump_hold (own row) | 100 mV | 40.1, 45.3, 38.2 mV, largest \|DUMP - COMP\| over 0 to 1.03 uA | tt, slow, fast | extracted comparator |
+| codes_after_full_scale (own row) | 1 LSB | 0 at every corner: 10.9 nA and 0 read 3 and 0 | all | extracted DAC and comparator |
 | convert_bias_on (own row) | 150 mV at least | 309.8, 377.4, 223.5 mV | tt, slow, fast | extracted DAC and comparator |
 | convert_frame_edges (own row) | 0 | 0 | all | extracted DAC and comparator |
-| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.07 to 0.56 LSB | tt | extracted DAC |
-| dac_inl, 10 fixed-seed samples | 1 LSB | 0.08 to 0.28 LSB | tt | extracted DAC |
-| comparator_resolve, 2 nA either side | 500 ns | 90 ns; every trial decided right; COMP 46.9, 45.8 and 39.4 fF at codes 0, 128 and 255 against the plan's 30 fF | slow | extracted DAC and comparator |
-| sample_hold, held-current error over 10 us | 0.5 LSB | 0.391 LSB | fast | extracted DAC and comparator |
-| sample_hold_slow (own row) | 0.5 LSB | 0.228 LSB | slow | extracted DAC and comparator |
-| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.10 to 0.25 LSB | tt | schematic |
-| bias_startup, 0.2% settling | 500 us | 185 us | slow | extracted DAC |
+| dac_dnl, 10 fixed-seed samples | 0.75 LSB | 0.09 to 0.24 LSB | tt | extracted DAC |
+| dac_inl, 10 fixed-seed samples | 1 LSB | 0.10 to 0.25 LSB | tt | extracted DAC |
+| comparator_resolve, 2 nA either side | 500 ns | 110 ns; every trial decided right, the recovery trials with +1.30 and -1.65 nA applied; COMP 43.2, 53.7 and 66.2 fF at codes 0, 128 and 255 against the plan's 30 fF | slow | extracted DAC and comparator |
+| sample_hold, held current at the memory's output over 10 us | 0.5 LSB | 0.214 LSB (-0.85 nA) | fast | extracted DAC and comparator |
+| sample_hold_slow (own row) | 0.5 LSB | 0.254 LSB (+1.02 nA) | slow | extracted DAC and comparator |
+| memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.14 to 0.27 LSB | tt | schematic |
+| bias_startup, 0.2% settling | 500 us | 161 us | slow | extracted DAC |
 | bias_loop, phase margin | 45 deg | 56.8, 67.7, 53.5 deg | tt, slow, fast | extracted DAC |
 | power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, from the operating point with EN high) | tt | |
-| standby | 300 nW | 229.1 nW, least supply current 80.1 nA | fast | extracted DAC and comparator |
+| standby | 300 nW | 249.1 nW, least supply current 93.4 nA | fast | extracted DAC and comparator |
 | wakeup release and DRDY (own rows) | ordered release, no DRDY | RSTN 1.98 clocks after VDDL is up, no DRDY | tt | gate netlist as transistors |
 | wakeup count and frames (own rows) | 1024 to 1034 clocks | first DRDY at clock 1030, none earlier, every frame ten clocks | | RTL and gate netlist in Icarus |
-| model_agreement, eight-point set | 1 LSB | 1 LSB at every corner | all | model against extracted DAC and comparator |
-| enob (stretch) | 7.2 bit | 6.80, 6.72, 6.90 bit, noise estimated from .noise (not met, on signoff/pending) | tt, slow, fast | model |
+| model_agreement, eight-point set | 1 LSB | 1, 1, 0 LSB | tt, slow, fast | model against extracted DAC and comparator |
+| enob (stretch) | 7.2 bit | 6.79, 6.84, 6.90 bit, noise estimated from .noise (not met, on signoff/pending) | tt, slow, fast | model |
 | logic_bench, logic_checks | 0 failures, 1 check at least | 0 failures in 182310 checks | | model and RTL in Icarus |
 | logic_reset | 0 | 0 unknown outputs | | RTL in Icarus |
 | flow_setup_slow, flow_hold_slow, 5% derate | 0 ns | 98.86 and 0.415 ns | slow | routed gate netlist |
 | flow_setup_fast, flow_hold_fast, 5% derate | 0 ns | 99.54 and 0.175 ns | fast | routed gate netlist |
 | flow_route | 0 | 0 | | routed gate netlist |
-| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 37, 214, 72, 177, 108, 142 | tt | extracted DAC and comparator |
+| codes_200k (stretch) | 1 LSB | 1 LSB: codes 3, 253, 38, 214, 72, 178, 108, 143 | tt | extracted DAC and comparator |
 
 The plan's error budget by source, measured at each corner, is in
-doc/error_budget.md, the block benches at the crossing corners are in
+doc/error_budget.md, the block benches at the crossing corners and the
+codes at the twelve crossings of process, supply and temperature are in
 doc/crossings.md, the model's longer runs are in doc/model.md, the logic
 bench is described in doc/logic_bench.md and the routed controller in
 doc/flow.md.
@@ -100,39 +101,38 @@ Every whole-converter bench starts in standby (EN low, clock held low,
 controller in reset), whose operating point is unique at every corner. EN
 rises at 2 us and the clock starts at 250 us, once the bias has settled.
 The table below gives the analysis time that ngspice printed for each run
-in run G, against the budget of 15 CPU minutes for one run. That figure
+in run J, against the budget of 20 CPU minutes for one run. That figure
 counts the time a run waits for a core as well, and the three
 configurations run at once on 8 cores, so it is an upper bound of the
-run's CPU time; the printed times add up to 172 minutes, against 149.0
-minutes of CPU for the whole of `.ci/run`. By hand, with few other runs on
-the machine, /usr/bin/time gave 8.8 CPU minutes for the whole model bench
-at tt and 8.3 at slow, and 0.35 to 0.85 minutes for one dac_sweep run.
+run's CPU time. The converter benches run under tighter abstol and chgtol
+than before, which made convert_hold at fast take 1.8 times as long in the
+runs that compared them (design notes, Section 7.3).
 
 Times are in minutes.
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 13.1 | 12.2 | 13.8 |
-| model, its transistor run (the whole bench about 1.5 more) | 11.0 | 10.7 | 11.9 |
-| convert_step | 5.7 | 4.5 | 5.8 |
-| convert_200k | 9.2 | | |
-| sample_hold | | 3.2 | 5.9 |
-| comparator, in csar and in csar_comparator | | 4.6, 5.8 | |
-| power (tt, stopped at the first clock edge) | 8.2 | | |
-| bias_startup | | 3.8 | |
-| bias_loop | 0.5 | 0.4 | 0.4 |
-| dac_sweep, each of 10 samples, in csar, in csar_dac and in its fault | 0.7 to 1.4 | | |
-| standby | | | 0.3 |
-| wakeup_gates | 4.5 | | |
+| convert, its transistor run (the whole bench about 1.5 more) | 16.0 | 15.2 | 15.6 |
+| convert_hold, its transistor run (with its DAC sweep about 0.3 more) | 7.8 | 6.3 | 7.2 |
+| convert_step | 7.6 | 6.7 | 7.1 |
+| convert_200k | 15.1 | | |
+| sample_hold | | 3.6 | 5.0 |
+| comparator, in csar and in csar_comparator | | 3.0, 3.6 | |
+| power (tt, stopped at the first clock edge) | 5.7 | | |
+| bias_startup | | 2.1 | |
+| bias_loop | 0.2 | 0.2 | 0.2 |
+| dac_sweep, each of 10 samples, in csar and in csar_dac | 0.4 to 0.9 | | |
+| dump_hold | 0.01 | 0.01 | 0.01 |
+| standby | | | 0.4 |
+| wakeup_gates | 3.4 | | |
 
-Run G took 1316 s of wall time on 8 cores and 149.0 minutes of CPU (user
+Run J took 1331 s of wall time on 8 cores and 144.6 minutes of CPU (user
 and system, /usr/bin/time around `.ci/run`), against the budget of 30
-minutes and 150 CPU minutes, so the CPU budget is met with one minute to
-spare. Run H took 1286 s and 147.3 CPU minutes, and no run printed more
-than 13.2 minutes. The model bench's transistor run and the flow were new in run G,
-and the DAC sweeps cost less than half of run F's (design notes, Section
-4.7). The logic bench, the reset test and the wake-up count in Icarus take
-seconds, and the flow about 3 CPU minutes.
+minutes and 180 CPU minutes. Run I, the same on the commit "Design notes,
+review rows and block documents for the driver line, the dump holder and
+the clamp", took 1205 s and 130.8 CPU minutes and ended with the same
+verdicts. The logic bench, the reset test and the wake-up count in Icarus
+take seconds, and the flow about 3 CPU minutes.
 
 ### 2.3 Earlier runs
 
@@ -145,6 +145,9 @@ The documents in doc/ also name earlier runs, listed below.
 | D | `signoff sim signoff/csar.toml comparator --corner slow` | "Comparator bench reads the held current at the memory's output" |
 | E | whole `.ci/run` on a clean clone, 2206 s and 162 CPU minutes | "Faster converter benches, minimum comparator reset switches, B and BN unclamped, bias fault, error budget and crossing runs" |
 | F | whole `.ci/run` on a clean clone, 1183 s and 134.9 CPU minutes, SIGNOFF OPEN with 21 of 31 spec items passed | "Standby and wake-up benches mended after run E, run time and review records" |
+| G | whole `.ci/run` on a clean clone, 1316 s and 149.0 CPU minutes, SIGNOFF OPEN with 30 of 31 spec items passed | "DAC fault's effect on the model's weights recorded; its open item closed" |
+| H | whole `.ci/run` on a clean clone, 1286 s and 147.3 CPU minutes, the same verdicts as run G | "Model bench reads the DAC sweep, hold windows and noise tables with the project's existing readers" |
+| I | whole `.ci/run` on a clean clone, 1205 s and 130.8 CPU minutes, SIGNOFF OPEN with 33 of 34 spec items passed | "Design notes, review rows and block documents for the driver line, the dump holder and the clamp" |
 
 ### 2.4 Differences from the plan
 

@@ -127,6 +127,7 @@ less the line.
 |---|---|---|---|
 | VBP (V) | 0.890 | 0.703 | 1.097 |
 | VBPC (V) | 0.637 | 0.453 | 0.849 |
+| VBPCD (V) | 0.640 | 0.462 | 0.842 |
 | VBN (V) | 0.184 | 0.247 | 0.108 |
 | VBNC (V) | 0.503 | 0.702 | 0.280 |
 | IUNIT (V) | 0.380 | 0.549 | 0.176 |
@@ -136,6 +137,10 @@ less the line.
 | drop, bit 4 (V) | 0.192 | 0.188 | 0.190 |
 | drop, bit 0 (V) | 0.206 | 0.188 | 0.224 |
 | drop, half unit (V) | 0.226 | 0.207 | 0.247 |
+
+The VBPCD row is the line's value that the DAC sweep of the convert_hold
+bench took from the bias's operating point in run J (the csar overview,
+Section 2.1). The other rows come from the bias and DAC as first built.
 
 ## 5 Currents
 

@@ -119,29 +119,11 @@ gives.
 
 ## 5 Checks
 
-The checks below were run by hand on the work tree, from the project root,
-with PDK_ROOT set. The whole run of signoff/csar_comparator.toml was not
-made for this layout.
-
-1. `make netlists` wrote the schematic's netlist, and the command below
-   found it the same as the target netlist, 37 devices.
-
-       python3 tools/compare_netlists.py build/target/csar_comparator.spice \
-         build/xschem/csar_comparator.spice
-
-2. `make layout_comparator` printed the size of Section 1 and 0 Magic DRC
-   errors.
-3. `signoff run` with `--only drc,lvs`, on a copy of
-   signoff/csar_comparator.toml with the same content, passed both groups
-   for this cell and for the DAC.
-4. `signoff run` with `--only drc,lvs,pex`, on a configuration that lists
-   this cell alone with the schematic netlist
-   build/xschem/csar_comparator.spice, its ports and parasitics "c", passed
-   all three groups.
-5. `make layout_rules` reported no violation.
-
-The checks gave the figures in the following table. The wiring on a node is
-the sum of the extracted capacitors that touch it.
+`signoff run signoff/csar_comparator.toml` judges the cell, loaded by the
+drawn DAC. In run J (the csar overview, Section 2.1) it ended SIGNOFF PASS,
+and its checks gave the figures in the following table. The wiring on a
+node is the sum of the extracted capacitors that touch it, as a pex run by
+hand on the same layout gave it.
 
 | check | figure                                                         |
 |-------|----------------------------------------------------------------|
@@ -149,9 +131,8 @@ the sum of the extracted capacitors that touch it.
 | lvs   | 43 devices and 9 ports match, ports in the schematic's order   |
 | pex   | 40.4 fF of wiring in all, 1.32 fF of it on COMP, 4.48 fF on N1 |
 
-The figures without the clamp in Section 2 come from the same pex run on
-the script as it stood before the clamp, made in a copy of the work tree
-against the target netlist less MCL.
+The figures without the clamp in Section 2 come from a pex run by hand on
+the script as it stood before the clamp.
 
 `make layout_rules` runs tools/layout_rules.py, the project's own measure
 of the kit's latch-up rule LU.b and its wide-metal spacing rules, on this
@@ -160,22 +141,18 @@ comparator. The script checks the wide-metal spacings without shielding.
 The kit's shielded check does not see two lines that are both wider than
 0.39 um and 0.23 um apart on Metal2, and the script does.
 
-The bench comparator was run once at the slow corner, with
-`signoff sim` and `--corner slow` on the same copy of
-signoff/csar_comparator.toml, after the checks above had passed. The
-comparator and the DAC enter it extracted, and the bias and the memory from
-their schematics in build/xschem. It printed resolve_ns = 110.2 with
-wrong_decisions = 0, and the row comparator_resolve was met against its
-bound of 500 ns. Each recovery trial follows a full-scale trial of the
-other sign. The four 2 nA trials gave the figures in the following table,
-where a resolve time of 0 means that DEC started right and stayed so.
+The comparator bench of the same configuration, at the slow corner, printed
+resolve_ns = 110 with wrong_decisions = 0 in run J. Each recovery trial
+follows a full-scale trial of the other sign. The four 2 nA trials gave the
+figures in the following table, where a resolve time of 0 means that DEC
+started right and stayed so.
 
 | trial                       | applied difference (nA) | resolve time (ns) |
 |-----------------------------|-------------------------|-------------------|
-| plain, aimed at +2 nA       | +1.935                  | 100               |
-| plain, aimed at -2 nA       | -1.993                  | 0                 |
-| recovery, aimed at +2 nA    | +1.272                  | 110.2             |
-| recovery, aimed at -2 nA    | -1.645                  | 59.99             |
+| plain, aimed at +2 nA       | +2.009                  | 98                |
+| plain, aimed at -2 nA       | -1.994                  | 0                 |
+| recovery, aimed at +2 nA    | +1.302                  | 110               |
+| recovery, aimed at -2 nA    | -1.653                  | 60                |
 
 The COMP capacitances printed by the same run are given in the following
 table. They include the DAC's load.
@@ -183,8 +160,8 @@ table. They include the DAC's load.
 | DAC code | COMP capacitance (fF) |
 |----------|-----------------------|
 | 0        | 43.2                  |
-| 128      | 53.6                  |
-| 255      | 66.5                  |
+| 128      | 53.7                  |
+| 255      | 66.2                  |
 
 ## 6 Planted fault
 
@@ -195,9 +172,8 @@ under /tmp, `git apply --check` took the patch cleanly. With the patch
 applied, `make layout_comparator` run and LVS run against
 build/xschem/csar_comparator.spice, LVS failed as meant, with 25 nets in the
 layout against 24 in the schematic, since MHC's drain becomes a net of its
-own. `signoff run` with `--only faults`, on the copy of
-signoff/csar_comparator.toml in another copy of the work tree, reported the
-fault caught by LVS of csar_comparator.
+own. In run J the configuration's fault check reported the fault caught by
+LVS of csar_comparator.
 
 ## 7 Picture
 

@@ -12,8 +12,8 @@ offset is not measured here and is carried at its budget of 0.10 LSB.
 The bench holds csar_bias, csar_memory and the extracted csar_dac. The DAC
 stays at code 255 and drives its own COMP source, so its full-scale current
 is read apart from the held current at the memory's output. Both sources
-follow a copy of the comparator's first stage in reset, and DUMP sinks into
-a copy of the comparator's dump diode through a sense source. IIN is a
+follow a copy of the comparator's first stage in reset, and DUMP is held at
+the same trip voltage through a sense source. IIN is a
 current with 1 pF and 10 GOhm, IUNIT 4 nA with 1 pF and 1 TOhm, and the
 logic levels come through 1 kOhm into kit buffers. The post script
 tools/error_budget.py prints each source in LSB of 4 nA.
@@ -58,43 +58,46 @@ are marked with an asterisk.
 
 | source | budget | tt | slow | fast |
 |---|---|---|---|---|
-| DAC gain against IUNIT | 0.25 | +0.1630 | -0.2193 | +0.3137 * |
-| of it, DAC full scale | | +0.1637 | -0.2200 | +0.3327 |
-| of it, half unit | | +0.0007 | -0.0006 | +0.0190 |
-| IUNIT loss | 0.13 | +0.1151 | +0.1577 * | -0.0240 |
-| held-current error, zero input | 0.25 | -0.0285 | +0.1050 | +0.0800 |
-| held-current error, full scale | 0.25 | +0.0944 | +0.2609 * | -0.1440 |
-| sampling residue after full scale | 0.10 | +0.0808 | +0.0645 | +0.1251 * |
+| DAC gain against IUNIT | 0.25 | +0.1161 | -0.2938 * | +0.3240 * |
+| of it, DAC full scale | | +0.1153 | -0.2951 | +0.3297 |
+| of it, half unit | | -0.0008 | -0.0012 | +0.0057 |
+| IUNIT loss | 0.13 | +0.1106 | +0.1526 * | -0.0221 |
+| held-current error, zero input | 0.25 | -0.0101 | +0.0820 | +0.1026 |
+| held-current error, full scale | 0.25 | +0.0688 | +0.2385 | -0.1098 |
+| sampling residue after full scale | 0.10 | +0.0861 | +0.0627 | +0.1322 * |
 | comparator offset | 0.10 | not measured | not measured | not measured |
 | input loss in the 10 GOhm | 0.02 | 0.0147 | 0.0158 | 0.0134 |
-| measured sources, total | 0.75 | 0.4679 | 0.7182 | 0.6203 |
+| measured sources, total | 0.75 | 0.3963 | 0.7634 | 0.6015 |
 
 The margin to the 1 LSB row, with the comparator at its budget, is given by
 corner in the table below against the plan's 0.15 LSB.
 
 | corner | total with comparator | margin |
 |---|---|---|
-| tt | 0.568 | 0.432 |
-| slow | 0.818 | 0.182 |
-| fast | 0.720 | 0.280 |
+| tt | 0.496 | 0.504 |
+| slow | 0.863 | 0.137 |
+| fast | 0.702 | 0.298 |
 
-Every corner keeps more than the planned margin, although four rows pass
-their own share: the DAC gain at fast, the IUNIT loss and the held current
-at full scale at slow, and the residue at fast.
+The slow corner keeps 0.137 LSB, less than the planned margin, and four
+rows pass their own share: the DAC gain at slow and at fast, the IUNIT loss
+at slow and the residue at fast. Against the runs on commit 3f378df the DAC
+gain at slow moved from -0.219 to -0.294 LSB. At slow the driver line
+VBPCD sits 9 to 10 mV above VBPC (csar bias and DAC: design notes, Section
+1.3), so the bit lines sit that much higher and the units carry about
+0.3 nA less at full scale.
 
-These figures come from `signoff sim CONFIG error_budget --corner C` for
-tt, slow and fast on 2026-12-25, where CONFIG is a copy of
-mk/error_budget.toml whose library points at netlists written from the
-bias and memory schematics of commit 3f378df. The bench's own files
-were not yet committed. ngspice printed 113 s, 111 s and 143 s of analysis
-time at tt, slow and fast. The same runs through `make -f
-mk/error_budget.mk -j2 error_budget` on the work tree, whose bias and
-memory schematics had been changed to write their parallel devices as one
-instance with m=, gave every row within 0.02 LSB of these. That is the
-resolution of the bench, which is still settling by about as much from
-frame to frame at fast.
+These figures come from `make -j2 error_budget` on commit 2806d1d, by hand
+on the work tree, whose bench holds DUMP at the trip voltage where the
+comparator's holder now keeps it. ngspice printed 63 s, 59 s and 63 s of
+analysis time at tt, slow and fast. The bench resolves its rows to about
+0.02 LSB, since it is still settling by about as much from frame to frame
+at fast.
 
 ## 4 Parts of the rows
+
+This section keeps the analysis of the runs on commit 3f378df, before the
+driver line VBPCD and the dump holder, and was not redone on the rows of
+Section 3.
 
 The bench also prints the DAC current, the current that reaches the input
 diode and the bias's reference current per unit at the end of the last
@@ -162,7 +165,7 @@ against the held and DAC currents of the same run, and is the place for it.
 The bench holds COMP at the trip voltage, so the held current's move under
 COMP's real excursions is left to the sample_hold bench. The DAC is read
 only at code 255 and with a static code, so its settling after each trial
-and the bit drivers' kicks on VBPC are not covered. Mismatch, noise and the
+and the bit drivers' kicks on VBPCD are not covered. Mismatch, noise and the
 start from standby are not part of this budget. The bench starts from the
 operating point because, from standby, the transient with the extracted DAC
 stopped on the sense sources' branch currents within 100 ns at tt.

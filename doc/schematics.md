@@ -151,17 +151,12 @@ The following commands were run with PDK_ROOT set, from the project root.
        rsvg-convert -b white -o /tmp/csar_memory.png /tmp/csar_memory.svg
        convert /tmp/csar_memory.png -colors 32 PNG8:doc/csar_memory_schematic.png
 
-The clamp MCL was added to csar_comparator after these steps. The cell was
-netlisted with `make netlists` and compared with its target netlist in
-build/target by the command below.
-
-    python3 tools/compare_netlists.py build/target/csar_comparator.spice \
-      build/xschem/csar_comparator.spice
-
-It printed the lines below and exited with 0.
-
-    csar_comparator.spice: same, 37 devices
-    1 same, 0 different
+The clamp MCL of csar_comparator, and the single-device copies MRS and MU
+of csar_bias, were drawn after these steps. Each time the cell's netlist
+from `make netlists` was compared with tools/compare_netlists.py against the
+netlist that it was drawn to, a file written by hand in the build tree, and
+the comparison printed "same" for both cells, with 37 devices in
+csar_comparator and 56 in csar_bias.
 
 ## 5 Notes
 
