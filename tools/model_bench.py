@@ -23,8 +23,9 @@ sign-off's netlist holds, after the sign-off's header and netlist. The
 figures are printed as "name = number": code_error_lsb is the transistors'
 worst |code - round(Iin / 4 nA)|, bias_on_mv and frame_edges_missed are
 the transistor deck's own, code_diff_lsb is the worst |model code -
-transistor code| and enob_bits comes from a three-parameter sine fit. A failed simulation, a missing table or an unreadable line stops
-the run with a non-zero exit.
+transistor code| and enob_bits comes from a three-parameter sine fit. A
+failed simulation, a missing table or an unreadable line stops the run
+with a non-zero exit.
 """
 
 import argparse
@@ -430,9 +431,9 @@ def main(argv):
         frames = parse_frames(log.splitlines())
         if not frames:
             raise BenchError("the transistor run printed no frames")
-        if not args.inputs:
-            worst_error(frames, "eight")
-        code_error = max(abs(code - ideal_code(iin)) for _, iin, code in frames)
+        # the eight-point set is also checked for its group and count
+        code_error = (worst_error(frames, "eight") if not args.inputs
+                      else max(abs(code - ideal_code(iin)) for _, iin, code in frames))
         bias_on_mv = printed(log, "bias_on_mv")
         frame_edges_missed = printed(log, "frame_edges_missed")
         currents = [iin for _, iin, _ in frames]
