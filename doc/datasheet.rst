@@ -102,9 +102,11 @@ controller's supply VDDL is switched off, and always-on gates hold DOUT
 and DRDY low. When EN rises the bias starts, and two always-on flip-flops
 release the controller's reset on the second falling clock edge after
 VDDL is up. DRDY stays low for the first 1024 clocks after the release,
-while the bias settles (0.2% within 161 us at the slow corner,
-Section 5.3); the first DRDY came at clock 1030 of the RTL and of the gate
-netlist in run J. The input and the clock may run while EN is low.
+while the bias settles. At the slow corner it settled to 0.2% in 161 us
+(Section 5.3) after only 30 us with EN low, with the reference still
+partly charged and a lighter VBP load than the memory's. A start from
+full standby takes longer. The first DRDY came at clock 1030 of the RTL
+and of the gate netlist in run J. The input and the clock may run while EN is low.
 
 4. Characteristics
 ==================
@@ -193,7 +195,8 @@ model fitted at that corner.
      - schematic
    * - bias_startup, 0.2% settling
      - 500 us
-     - 161 us
+     - 161 us after 30 us with EN low, reference partly charged, lighter
+       VBP load; a start from full standby takes longer
      - slow
      - layout
    * - bias_loop, phase margin

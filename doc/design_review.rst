@@ -438,3 +438,10 @@ each.
        (doc/design_notes.rst 3.4).
      - comparator at slow: every trial decided right, recovery trials
        printed.
+   * - X13
+     - bias_startup's 161 us was quoted as the start-up time, but its bench
+       starts after 30 us with EN low and loads VBP more lightly than the
+       memory.
+     - Minor
+     - The figure states those conditions.
+     - bias_startup at slow.

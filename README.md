@@ -73,7 +73,7 @@ doc/datasheet.rst gives the same figures with its curves.
 | sample_hold, held current at the memory's output over 10 us | 0.5 LSB | 0.214 LSB (-0.85 nA) | fast | extracted DAC and comparator |
 | sample_hold_slow (own row) | 0.5 LSB | 0.254 LSB (+1.02 nA) | slow | extracted DAC and comparator |
 | memory_offset, 10 fixed-seed samples (own row) | 0.5 LSB | 0.14 to 0.27 LSB | tt | schematic |
-| bias_startup, 0.2% settling | 500 us | 161 us | slow | extracted DAC |
+| bias_startup, 0.2% settling | 500 us | 161 us, with EN low for only 30 us after a powered operating point, so the reference is still partly charged, and a lighter VBP load than the memory's; a start from full standby takes longer | slow | extracted DAC |
 | bias_loop, phase margin | 45 deg | 56.8, 67.7, 53.5 deg | tt, slow, fast | extracted DAC |
 | power, full-scale input, one frame | 13 uW | no value: ngspice stops at the first clock edge with the gate netlist (6.07 uW in run B, from the operating point with EN high) | tt | |
 | standby | 300 nW | 249.1 nW, least supply current 93.4 nA | fast | extracted DAC and comparator |
