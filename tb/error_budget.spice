@@ -10,8 +10,8 @@ csar error_budget  systematic error sources by block, from device currents
 * apart from the held current at the memory's output. Both sources follow a
 * copy of the comparator's first stage in reset. DUMP is held at the same
 * trip voltage, where the comparator's holder keeps it, through a sense
-* source, which carries the half unit while CONV is high. tools/error_budget.py reads the table and prints
-* each source in LSB.
+* source, which carries the half unit while CONV is high.
+* tools/error_budget.py reads the table and prints each source in LSB.
 *
 * The start is not from standby as in the other benches. From standby with
 * the extracted DAC, the transient stopped on the sense sources' branch
